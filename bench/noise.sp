@@ -1,0 +1,44 @@
+* kobclk noise: output noise at 1.25 GHz against the carrier, 100 mVpp clock at the best code
+* ngspice has no periodic noise analysis, so the density is a small-signal .noise estimate.
+.include rig.spice
+.include clock.spice
+vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* best code
+set best = 0
+set bestgain = -1000
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac lin 1 1.25e9 1.25e9
+  let gain = db(v(outp)-v(outn))
+  if gain > $bestgain
+    set bestgain = "$&gain"
+    set best = $code
+  end
+end
+echo "best_code = $best"
+
+* small-signal gain and noise
+alterparam code = $best
+reset
+ac lin 1 1.25e9 1.25e9
+let gdb = db(v(outp)-v(outn))
+wrdata ac_best.txt gdb
+noise v(outp,outn) vsp lin 3 1.2e9 1.3e9
+setplot previous
+let onoise = onoise_spectrum
+wrdata noise.txt onoise
+
+* carrier
+save outp outn
+tran 5p 57n 0 5p
+let vout = v(outp)-v(outn)
+wrdata tran.txt vout
+.endc
+.end

@@ -1,0 +1,28 @@
+* kobclk bench rig: repeater, code pins, reference and the next stage as load
+* The deck brings the supply vdd and the source sp, sn.
+.include ../design/kobclk.spice
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+
+* load supply, apart from the repeater's own
+vddl vddl 0 {vdd}
+
+* reference and code
+iref vdd iref 10u
+vd0 d0 0 {vdd*b0}
+vd1 d1 0 {vdd*b1}
+vd2 d2 0 {vdd*b2}
+vd3 d3 0 {vdd*b3}
+
+* 100 Ohm differential source impedance
+rsp sp inp 50
+rsn sn inn 50
+
+* repeater
+xdut inp inn outp outn d0 d1 d2 d3 iref vdd 0 kobclk
+
+* next repeater's first stage on its own supply, plus route
+xload outp outn loadp loadn xdut.vcm1 xdut.vtail xdut.vbn2 xdut.vb vddl 0 kobclk_stage
+cwop outp 0 50f
+cwon outn 0 50f

@@ -1,0 +1,21 @@
+* kobclk tuning: AC gain over the 16 codes
+.include rig.spice
+
+* supply and source
+vdd vdd 0 {vdd}
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac dec 100 0.2e9 8e9
+  let gdb = db(v(outp)-v(outn))
+  wrdata ac_code{$code}.txt gdb
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* kobclk clock repeater, top level
+.subckt kobclk inp inn outp outn d0 d1 d2 d3 iref vdd vss
+
+* tuned stages
+xs1 inp inn o1p o1n vcm1 vtail vbn2 vb vdd vss kobclk_stage
+xs2 o1p o1n o2p o2n vcm2 vtail vbn2 vb vdd vss kobclk_stage
+
+* output buffer
+xc o2p o2n outp outn vcmc vtailc vdd vss kobclk_cml
+
+* tuning DAC and bias
+xd d0 d1 d2 d3 vbp vbpc vbn2 vdd vss kobclk_dac
+xb iref vbn2 vtail vtailc vcm1 vcm2 vcmc vb vbp vbpc vdd vss kobclk_bias
+
+* wire-load estimates
+* Signal routes between stages are about 40 um of Metal3 on each side, bias
+* routes about 150 um. Each estimate goes away once its block is drawn.
+cw1p o1p vss 8f
+cw1n o1n vss 8f
+cw2p o2p vss 8f
+cw2n o2n vss 8f
+cwvt vtail vss 20f
+cwvn vbn2 vss 20f
+cwvb vb vss 20f
+cwc1 vcm1 vss 15f
+cwc2 vcm2 vss 15f
+cwcc vcmc vss 15f
+cwtc vtailc vss 15f
+.ends

@@ -1,0 +1,47 @@
+.subckt kobclk_bias iref vbn2 vtail vtailc vcm1 vcm2 vcmc vb vbp vbpc vdd vss
+.pininfo iref:in vbn2:in vtail:out vtailc:out vcm1:out vcm2:out vcmc:out vb:out vbp:out vbpc:out vdd:inout vss:inout
+* reference input
+XMR iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 ; 10 uA diode, long for matching
+* start-up from iref
+XMST vbp iref vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 5 uA always pulled from the core's PMOS diode
+* constant-gm core
+XMPC vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 40 uA, 1 A/m sets the DAC unit
+XMPD ncore vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; mirror into the NMOS diode
+XMA ncore ncore vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ; core diode
+XMB vbp ncore sres vss sg13_lv_nmos w=40u l=0.5u ng=8 ; K = 4
+XRS sres vss vss rppd w=1u l=10u b=0 ; 2.65 kOhm, 40 uA in the core, gm of the core as 1/R
+* tail bias
+XMPT vtail vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 40 uA leg
+XMTD vtail vtail vss vss sg13_lv_nmos w=3.6u l=0.26u ng=1 ; 1:22 of the stage tail
+XMPTC vtailc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 40 uA leg
+XMTDC vtailc vtailc vss vss sg13_lv_nmos w=4.4u l=0.26u ng=1 ; 1:18 of the CML tail
+* DAC cascode bias
+XMCB vbpc ncore vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; 20 uA
+XMCD vbpc vbpc vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 5 A/m, about 0.25 V below vbp
+* common-mode replicas of the stage pairs
+XMP1 vcm1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; 20 uA leg
+XMR1 vcm1 vcm1 s1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; pair density 10 A/m
+XRR1 s1 vss vss rppd w=0.5u l=28.9u b=0 ; 15 kOhm, 0.3 V for the tail
+XMP2 vcm2 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; 20 uA leg
+XMR2 vcm2 vcm2 s2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; pair density 10 A/m
+XRR2 s2 vss vss rppd w=0.5u l=28.9u b=0 ; 15 kOhm, 0.3 V for the tail
+* common-mode replica of the CML pair
+XMPC3 vcmc vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; 20 uA leg
+XMR3 vcmc vcmc s3 vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; CML pair density 14.6 A/m
+XRR3 s3 vss vss rppd w=0.5u l=30.6u b=0 ; 17.5 x 50 Ohm degeneration plus 15 kOhm
+* vb replica
+XRX vdd xr vss rppd w=1u l=12.8u b=0 ; 3.4 kOhm, X sits 0.35 V below vdd
+XMX xr iref vss vss sg13_lv_nmos w=40u l=2u ng=8 ; 100 uA, ten times iref
+XM2R vb vb xr xr sg13_lv_pmos w=1.5u l=0.13u ng=1 ; M2 at one eighth, same density
+XMSR vb vbn2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; I2 over 8
+* decoupling
+XDT vss vtail vss vss sg13_lv_nmos w=10u l=2u ng=2
+XDTC vss vtailc vss vss sg13_lv_nmos w=10u l=2u ng=2
+XD1 vss vcm1 vss vss sg13_lv_nmos w=10u l=2u ng=2
+XD2 vss vcm2 vss vss sg13_lv_nmos w=10u l=2u ng=2
+XD3 vss vcmc vss vss sg13_lv_nmos w=10u l=2u ng=2
+XDB vss vb vss vss sg13_lv_nmos w=10u l=2u ng=2
+XDN vss vbn2 vss vss sg13_lv_nmos w=10u l=2u ng=2
+XDP vdd vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+XDPC vdd vbpc vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+.ends

@@ -1,0 +1,46 @@
+#!/usr/bin/env tclsh
+# Resonance of the tuned load over every code of an AC sweep set
+
+source [file join [file dirname [file normalize [info script]]] kobmeas.tcl]
+
+kobmeas::run {
+    lassign [kobmeas::options $argv {-dir "" -codes 16 -f0 1.25e9}] options rest
+    if {[llength $rest]} {
+        error "unexpected argument [lindex $rest 0]"
+    }
+    set codes [kobmeas::count [dict get $options -codes] -codes 1]
+    set f0 [kobmeas::number [dict get $options -f0] -f0]
+
+    # per code
+    set fpeaks {}
+    set qs {}
+    set gains {}
+    set rejections {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set path [file join [dict get $options -dir] ac_code$code.txt]
+        set table [kobmeas::read_table $path {frequency gdb}]
+        set freqs [dict get $table frequency]
+        set gdb [dict get $table gdb]
+        if {[catch {
+            set peak [kobmeas::peak $freqs $gdb]
+            set gain [kobmeas::gain_at $freqs $gdb $f0]
+            set third [kobmeas::gain_at $freqs $gdb [expr {3.0 * $f0}]]
+        } message]} {
+            error "$path: $message"
+        }
+        lappend fpeaks [dict get $peak fpeak]
+        lappend qs [dict get $peak q]
+        lappend gains $gain
+        lappend rejections [expr {$gain - $third}]
+    }
+
+    # best code has the highest gain at f0
+    set best [lindex [kobmeas::worst $gains max] 1]
+    list fpeak_min_ghz [expr {[lindex [kobmeas::worst $fpeaks min] 0] / 1e9}] \
+        fpeak_max_ghz [expr {[lindex [kobmeas::worst $fpeaks max] 0] / 1e9}] \
+        best_code $best \
+        gain_best_db [lindex $gains $best] \
+        rejection_db [lindex $rejections $best] \
+        best_fpeak_ghz [expr {[lindex $fpeaks $best] / 1e9}] \
+        best_q [lindex $qs $best]
+}
