@@ -112,7 +112,7 @@ proc kobmeas::gain_at {freqs gdb f} {
 
 # Resonance
 
-proc kobmeas::peak {freqs gdb} {
+proc kobmeas::peak {freqs gdb {with_q 1}} {
     set xs [logs $freqs]
     set top [lindex [worst $gdb max] 1]
     if {$top == 0 || $top == [llength $gdb] - 1} {
@@ -133,6 +133,9 @@ proc kobmeas::peak {freqs gdb} {
         + $y1 * ($xp - $x0) * ($xp - $x2) / (($x1 - $x0) * ($x1 - $x2))
         + $y2 * ($xp - $x0) * ($xp - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
     set fpeak [expr {10.0 ** $xp}]
+    if {!$with_q} {
+        return [dict create fpeak $fpeak gpeak $gpeak]
+    }
 
     # -3 dB crossings
     set level [expr {$gpeak - 3.0}]

@@ -13,7 +13,7 @@ kobmeas::run {
 
     # per code
     set fpeaks {}
-    set qs {}
+    set tables {}
     set gains {}
     set rejections {}
     for {set code 0} {$code < $codes} {incr code} {
@@ -22,25 +22,31 @@ kobmeas::run {
         set freqs [dict get $table frequency]
         set gdb [dict get $table gdb]
         if {[catch {
-            set peak [kobmeas::peak $freqs $gdb]
+            set peak [kobmeas::peak $freqs $gdb 0]
             set gain [kobmeas::gain_at $freqs $gdb $f0]
             set third [kobmeas::gain_at $freqs $gdb [expr {3.0 * $f0}]]
         } message]} {
             error "$path: $message"
         }
         lappend fpeaks [dict get $peak fpeak]
-        lappend qs [dict get $peak q]
+        lappend tables $path $table
         lappend gains $gain
         lappend rejections [expr {$gain - $third}]
     }
 
     # best code has the highest gain at f0
     set best [lindex [kobmeas::worst $gains max] 1]
+
+    # Q only at the best code, where a low-side -3 dB point must exist
+    lassign [lrange $tables [expr {2 * $best}] [expr {2 * $best + 1}]] path table
+    if {[catch {kobmeas::peak [dict get $table frequency] [dict get $table gdb]} peak]} {
+        error "$path: $peak"
+    }
     list fpeak_min_ghz [expr {[lindex [kobmeas::worst $fpeaks min] 0] / 1e9}] \
         fpeak_max_ghz [expr {[lindex [kobmeas::worst $fpeaks max] 0] / 1e9}] \
         best_code $best \
         gain_best_db [lindex $gains $best] \
         rejection_db [lindex $rejections $best] \
         best_fpeak_ghz [expr {[lindex $fpeaks $best] / 1e9}] \
-        best_q [lindex $qs $best]
+        best_q [dict get $peak q]
 }
