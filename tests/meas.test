@@ -293,6 +293,22 @@ test meas-5.4 {tuning.tcl fails on a code peaking outside the sweep} {
     list [fails [list $status $out $err]] [string match *ac_code7.txt*sweep\ edge* $err]
 } {failed 1}
 
+# A low code can peak so broadly that its low side never falls 3 dB inside
+# the sweep. Only the best code needs a Q, so such a code is kept there and
+# fails only where it is the best one.
+test meas-5.6 {tuning.tcl needs the -3 dB points at the best code only} {
+    set dir [file join $scratch codes_broad]
+    write_codes $dir up
+    write_rlc [file join $dir ac_code0.txt] 0.3e9 0.2
+    lassign [cli tuning.tcl -dir $dir -codes 16] status out
+    set kept [list $status [near [dict get [figures $out] fpeak_min_ghz] 0.3 0.003]]
+    set alone [file join $scratch codes_broad_alone]
+    file mkdir $alone
+    file copy -force [file join $dir ac_code0.txt] [file join $alone ac_code0.txt]
+    lassign [cli tuning.tcl -dir $alone -codes 1] status out err
+    list {*}$kept [fails [list $status $out $err]] [string match {*3 dB*} $err]
+} {0 ok failed 1}
+
 test meas-5.5 {tuning.tcl fails on a missing code} {
     fails [cli tuning.tcl -dir [file join $scratch codes_flat] -codes 16]
 } failed
