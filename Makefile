@@ -8,7 +8,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlists
 
 # Schematics are typed out from design/src and committed.
-schematics: $(CELLS:%=design/%.sch)
+schematics: $(CELLS:%=design/%.sch) $(CELLS:%=design/%.sym)
+.PRECIOUS: design/%.sch design/%.sym
 
 design/%.sch design/%.sym: design/src/%.cir design/schgen.tcl
 	tclsh design/schgen.tcl $< design
