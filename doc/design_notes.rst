@@ -12,9 +12,9 @@ The first stage, sized to the plan (I2 of 40 to 300 uA, CG near 1 pF, Rsh 1.5 kO
 gave a peak gain below 1 dB and almost no selectivity at tt. The current-reuse inductor
 has a parallel conductance of gm2 at X (M2 works as a common-gate device from X into G),
 and M1's gds adds to it, so with gm2 near 2.6 mS the inductor itself was the main loss.
-We moved M2 into weak inversion at a much lower I2 (3 to 78 uA from the DAC), made CG
-small (10 fF on top of M1's own gate capacitance) and M1 short, and raised Rsh to 8 kOhm.
-The stage now gives 5 to 6 dB at its peak.
+We moved M2 into weak inversion at a much lower I2 (3 to 78 uA from the DAC at first),
+made CG small (10 fF on top of M1's own gate capacitance) and M1 short, and raised Rsh to
+8 kOhm. The stage then gave 5 to 6 dB at its peak.
 
 Core current five times too high
 --------------------------------
@@ -40,24 +40,52 @@ The first headroom run read -25 mV for M1 at code 15. X sat 0.25 V below vdd whi
 VDS,sat at 0.4 mA is near 0.27 V. The replica now holds X 0.35 V below vdd, and the tails
 were widened to 80 um so that their replicas could keep 0.3 V across them.
 
-vb below 0.2 V at the slow corners
-----------------------------------
+vb below 0.2 V and M1 at the edge of saturation
+------------------------------------------------
 
-With X 0.35 V below a 1.08 V supply, VSG2 of the slow PMOS at 78 uA puts vb near 0.13 V
-at ss_hot and 0.08 V at ss_cold at code 15, and the replica's own I2/8 sink leaves
-saturation. Doubling M2 to 12 um raised vb by about 60 mV at tt but not enough at the
-slow corners. This row is still open. Raising X costs M1's margin at ss_hot, which is
-only 64 mV, so the next step is a wider M2 in deeper weak inversion or a smaller top
-code, weighed against tuning_high, which has about 0.27 GHz to spare at the slow corners.
+The first full run missed the headroom row at both slow corners and the fast and hot
+row at ff, 105 C. With X held 0.35 V below a 1.08 V supply, VSG2 of the slow PMOS at the
+top code put vb at 0.08 V (ss_cold) and the replica's I2/8 sink out of saturation
+(-119 mV at ss_cold), while at ff and 105 C M1 sat at the edge of saturation (-7 mV).
+Note that VSD1 + VSD2 equals VSG1 whatever the supply, so the two margins trade against
+each other and only their sum moves with VT. These steps closed both rows, in this order
+(each a recorded run at the four corners and the two fast and hot points):
+
+1. M2 was widened from 12 to 48 um, which moves it into weak inversion at every code and
+   lowers VSG2 by about 60 mV. vb rose by the same amount.
+2. The I2 sinks and the DAC diode went from 8/0.5 um to 16/0.26 um, so that the replica
+   sink's VDS,sat fits under vb.
+3. The drop that sets X now comes from a mirror of the core (0.14 mA through 2.8 kOhm)
+   instead of iref. It grows when hot, as M1's VDS,sat does. The mirror is 1 um long,
+   because at 0.5 um its current rose with the supply and squeezed M2 at 1.32 V.
+4. Splitting that current between iref and the core was tried and made every M1 margin
+   worse, so it was taken back, as was a wider M1 (30 um), which lowers VSG1 and so takes
+   room from M2.
+
+The run after step 3 reads 56 mV at ss_cold, 82 mV at ss_hot, 106 mV at tt and 58 mV at
+ff, 105 C, 1.08 V. The margins are sensitive to the drop. A 20 % lower mirror current
+(30 um instead of 36 um) costs about 60 mV and fails the row again.
+
+Gain at ss_cold and the X capacitor
+-----------------------------------
+
+Widening M2 dropped the gain at ss_cold to 11.4 dB. The lost gain came from the higher
+gm2 (and so more parallel loss) that the best code then needed, not from the sinks or
+M1. The 40 fF differential capacitor across X was taken out, which raises every peak by
+about 20 %, and the DAC's LSB went from 5 to 3.5 units (I2 now 3 to 55.5 uA) to bring the
+range back. Q fell from about 1.4 to 1.0, inside the 0.7 to 1.0 of the plan, and the
+rejection row still has 4 dB to spare. The gain at ss_cold is now 14.4 dB.
 
 Noise at ss_cold
 ----------------
 
-The noise row reads -131.0 dBc/Hz at ss_cold against -132, with 4.9 dB of carrier
-compression. The chain's small-signal gain (16 to 17 dB) is above the plan's 14 to 16 dB,
-so the carrier compresses while the small-signal noise keeps the full gain. A lower CML
-load (450 Ohm with 0.9 mA) was tried and made tt worse (-133.1 against -134.6 dBc/Hz),
-so it was taken back. The row is still open.
+The noise row first read -131.0 dBc/Hz at ss_cold against -132, with 4.9 dB of carrier
+compression and 16 to 17 dB of small-signal gain. A lower CML load (450 Ohm with 0.9 mA)
+was tried and made tt worse (-133.1 against -134.6 dBc/Hz), so it was taken back. After
+the headroom changes above, the chain's gain is 14.4 to 17 dB and the row reads
+-133.9 dBc/Hz at ss_cold, its worst corner. We checked that the kit's rppd makes thermal
+noise in .noise (6.59 nV/sqrt(Hz) from two 5.28 kOhm resistors in parallel, against
+6.61 from 4kTR), so the estimate carries the resistors' share.
 
 ngspice plot names after reset
 ------------------------------
@@ -72,3 +100,21 @@ Control-language vectors
 A vector made by ``let`` before an analysis belongs to that analysis's plot and is gone
 once a new plot is made, so the start-up decks first lost their reference value. They
 keep it in a control-language variable (``set``) instead.
+
+Symbols removed by make
+-----------------------
+
+The symbols were once deleted from the tree after a netlist build. make took them for
+intermediate files of the chain from design/src to build/xschem and removed them. They
+are now marked precious, and ``make check-schematics`` compares both views with a fresh
+copy from the sources.
+
+A planted fault that voided its row
+-----------------------------------
+
+The first planted fault tied the I2 sinks' gates to vb. At ss_cold it moved code 0's peak
+below the 0.2 GHz start of the sweep, and the tuning script also failed wherever a code's
+low side did not fall 3 dB. A run that gives no figure is no catch, so the fault did not
+count. The script now needs the -3 dB points at the best code only (its Q is the only one
+printed), and the planted fault is a ten-times narrow CML tail diode, caught by the
+supply row.
