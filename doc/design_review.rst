@@ -38,16 +38,18 @@ last column names the row or run that now covers the case. Rows are those of
        with code.
      - medium
      - Loss kept low enough that gain at 1.25 GHz is nearly flat over the codes close to it.
-     - The tuning bench prints best_code and best_fpeak_ghz. The first cut still picks a
-       code whose peak is 0.1 to 0.2 GHz below 1.25 GHz (design notes).
+     - The tuning bench prints best_code and best_fpeak_ghz. The case still shows: the
+       best code peaks at 0.9 to 1.16 GHz, and at fast process and 105 C, 1.32 V, code 0
+       is the best one. Gain at 1.25 GHz still meets its row everywhere.
    * - R4
      - vb fell to or below ground at ss_cold, the replica sink starved and M1 left
        saturation.
      - high
      - Stack budgeted from the bottom. M2 in weak inversion with its bulk on X in its own
-       well, vb from a replica M2 carrying I2/8, X held 0.35 V below vdd by the replica.
-     - Project row headroom (every margin at least 50 mV, codes 0, 8, 15) at every corner.
-       Still missed at the slow corners (pending).
+       well, vb from a replica M2 carrying I2/8 from a node held a core-derived drop below
+       vdd. The replica's own sink sits on vb, at the density of the stage sinks.
+     - Project row headroom (every margin at least 50 mV and vb at least 0.2 V, codes 0, 8,
+       15) at every corner.
    * - R5
      - One vcm for stages and CML starved the CML tail and gave it a common-mode gain near
        one.
@@ -72,7 +74,7 @@ last column names the row or run that now covers the case. Rows are those of
        because the input is a square clock.
      - medium
      - Budget of 7 nV/sqrt(Hz) at tt and 8 at ss_hot with the full noise weights.
-     - Row noise at every corner. Missed at ss_cold by about 1 dB (pending).
+     - Row noise at every corner, with compression_db printed beside it.
    * - R9
      - Worst-cycle benches judged the start-up of the chain and the source's own recovery.
      - medium
@@ -99,8 +101,9 @@ Two more cases were found later by reading the plan. Both held for the plan.
        105 C, a corner that no locked row visits.
      - medium
      - Budget M2 and M1 against the fast and hot case as well.
-     - Project row headroom_fast_hot (ff process, 105 C, 1.08 and 1.32 V). Tuning and swing
-       at that point are part of the crossing runs, not done yet (pending).
+     - Project rows headroom_fast_hot, tuning_low_fast_hot, tuning_high_fast_hot,
+       gain_fast_hot, swing_fast_hot and function_fast_hot (ff process, 105 C, 1.08 and
+       1.32 V).
    * - S2
      - A fast supply ramp can start the constant-gm core by itself and hide a dead start-up
        path, since every other bench starts from a solved operating point.
