@@ -53,7 +53,8 @@ Every figure below is from the schematic (xschem netlists of the four leaf cells
 junction areas, wire-load estimates in design/kobclk.spice), from
 `signoff run signoff/kobclk.toml` on the circuits of this revision, at the corners tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
--40 C). Nothing is extracted yet, and the Verilog-A model is not built yet.
+-40 C). Nothing is extracted yet, and the Verilog-A model is not built yet. The run ends
+SIGNOFF OPEN: every row on transistors is met, and model_agreement is the one open row.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
