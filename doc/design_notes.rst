@@ -83,7 +83,9 @@ The noise row first read -131.0 dBc/Hz at ss_cold against -132, with 4.9 dB of c
 compression and 16 to 17 dB of small-signal gain. A lower CML load (450 Ohm with 0.9 mA)
 was tried and made tt worse (-133.1 against -134.6 dBc/Hz), so it was taken back. After
 the headroom changes above, the chain's gain is 14.4 to 17 dB and the row reads
--133.9 dBc/Hz at ss_cold, its worst corner. We checked that the kit's rppd makes thermal
+-133.9 dBc/Hz at ss_cold, its worst corner. The carrier is still compressed by 2.6 dB at
+tt, more than the 1 dB that the plan aimed at, so a lower chain gain is the first lever
+if this row tightens. We checked that the kit's rppd makes thermal
 noise in .noise (6.59 nV/sqrt(Hz) from two 5.28 kOhm resistors in parallel, against
 6.61 from 4kTR), so the estimate carries the resistors' share.
 
