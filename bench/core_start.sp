@@ -3,7 +3,6 @@
 vsp sp 0 0
 vsn sn 0 0
 vdd vdd 0 {vdd}
-.param iref_on=1
 * The rig's iref is replaced by a stepped one.
 iref2 vdd iref dc 0 pwl(0 0 100n 0 110n 10u)
 .ic v(xdut.vbp)={vdd} v(xdut.xb.ncore)=0 v(xdut.vtail)=0 v(xdut.vtailc)=0 v(xdut.xb.sres)=0
@@ -17,6 +16,7 @@ let normal = v(xdut.vtail)
 set normal = "$&normal"
 echo "vtail_normal_v = $normal"
 alter iref2 dc = 0
+save xdut.vtail
 tran 1n 3u 0 5n
 meas tran vtail_start find v(xdut.vtail) at=99n
 meas tran crossing when v(xdut.vtail)=$normal*0.95 rise=1

@@ -9,6 +9,7 @@ set num_threads=1
 op
 let normal = v(xdut.vtail)
 set normal = "$&normal"
+save xdut.vtail
 tran 20n 110u 0 100n
 meas tran vtail_end find v(xdut.vtail) at=110u
 let ramp_error_pct = 100*abs(vtail_end - $normal)/$normal

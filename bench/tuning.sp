@@ -13,6 +13,7 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
+  save outp outn
   ac dec 100 0.2e9 8e9
   let gdb = db(v(outp)-v(outn))
   wrdata ac_code{$code}.txt gdb
