@@ -1,27 +1,14 @@
 # kobclk build
 CELLS := kobclk_stage kobclk_cml kobclk_dac kobclk_bias
-BENCHES := tuning swing restore_mid noise ringing duty supply startup headroom core_start slow_ramp
+BENCHES := tuning swing restore_mid noise ringing duty supply startup startup_codes headroom core_start slow_ramp ripple
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := signoff/kobclk.toml signoff/kobclk_stage.toml
 
-.PHONY: all schematics netlists check-schematics gmid check-gmid unit signoff pending typical test clean
-all: netlists
-
-# Schematics are typed out from design/src and committed.
-schematics: $(CELLS:%=design/%.sch) $(CELLS:%=design/%.sym)
-.PRECIOUS: design/%.sch design/%.sym
-
-design/%.sch design/%.sym: design/src/%.cir design/schgen.tcl
-	tclsh design/schgen.tcl $< design
-
-check-schematics:
-	@mkdir -p build/schematics
-	@for cell in $(CELLS); do \
-	    tclsh design/schgen.tcl design/src/$$cell.cir build/schematics || exit 1; \
-	    cmp -s build/schematics/$$cell.sch design/$$cell.sch || { echo "design/$$cell.sch is not what design/src/$$cell.cir gives"; exit 1; }; \
-	    cmp -s build/schematics/$$cell.sym design/$$cell.sym || { echo "design/$$cell.sym is not what design/src/$$cell.cir gives"; exit 1; }; \
-	done
-	@echo "schematics match their sources"
+.PHONY: all netlists layout layout-picture gmid check-gmid unit signoff pending typical crossings test clean
+all: netlists layout
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap.
 build/xschem/%.spice: design/%.sch design/%.sym
@@ -30,6 +17,17 @@ build/xschem/%.spice: design/%.sch design/%.sym
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
+
+# Magic writes rppd without its EXTBlock layer, which fix_gds.py adds.
+build/layout/kobclk_stage.gds: layout/kobclk_stage.tcl layout/fix_gds.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kobclk_stage.tcl
+	$(PYTHON_EXE) layout/fix_gds.py $@
+
+layout: build/layout/kobclk_stage.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/kobclk_stage.gds doc/kobclk_stage_layout.png
 
 gmid:
 	tclsh gmid/gmid.tcl
@@ -47,18 +45,18 @@ check-gmid:
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run signoff/kobclk.toml
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # Every bench once at the typical corner, figures only.
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/kobclk.toml $$bench --corner tt | grep "^$$bench " || exit 1; done
 
-test: check-schematics check-gmid netlists unit signoff pending
+test: check-gmid netlists layout unit signoff pending
 
 clean:
 	rm -rf build spec

@@ -378,6 +378,39 @@ proc kobmeas::settle {ts vout ramp_end period min_swing} {
     expr {max(0.0, $settled - $ramp_end)}
 }
 
+# Edge phase against a clock that starts at t = 0, settled once every later
+# rising edge lies within tolerance of the median of the last tail edges.
+# The phase is wrapped about that final place, so an edge a period early or
+# late reads as settled.
+proc kobmeas::edge_settle {ts vout ramp_end period tolerance {tail 20}} {
+    if {$period <= 0 || $tolerance <= 0} {
+        error "period and tolerance must be positive"
+    }
+    set edges [crossings $ts $vout rise]
+    if {[llength $edges] < 2 * $tail} {
+        error "trace holds [llength $edges] rising edges, [expr {2 * $tail}] needed"
+    }
+    set phases [lmap t $edges {expr {fmod($t, $period)}}]
+    set reference [lindex $phases end]
+    set wrapped [lmap phase [lrange $phases end-[expr {$tail - 1}] end] {
+        expr {$phase - $period * round(($phase - $reference) / $period)}
+    }]
+    set final [median $wrapped]
+    set settled [lindex $ts 0]
+    foreach t $edges phase $phases {
+        set offset [expr {$phase - $final}]
+        set offset [expr {$offset - $period * round($offset / $period)}]
+        if {abs($offset) > $tolerance} {
+            set settled $t
+        }
+    }
+    if {$settled >= [lindex $edges end-$tail]} {
+        error "edges not settled [format %.1f [expr {1e9 * ($settled - $ramp_end)}]] ns\
+            after the ramp, within the last $tail edges"
+    }
+    expr {max(0.0, $settled - $ramp_end)}
+}
+
 # Ringing
 
 # The reference level is the trace interpolated 1 ps before the edge. An

@@ -42,11 +42,23 @@ kobmeas::run {
     if {[catch {kobmeas::peak [dict get $table frequency] [dict get $table gdb]} peak]} {
         error "$path: $peak"
     }
-    list fpeak_min_ghz [expr {[lindex [kobmeas::worst $fpeaks min] 0] / 1e9}] \
+    # smallest step of the peak from one code to the next
+    set rises {}
+    foreach low [lrange $fpeaks 0 end-1] high [lrange $fpeaks 1 end] {
+        lappend rises [expr {100.0 * ($high / $low - 1.0)}]
+    }
+
+    set best_fpeak [lindex $fpeaks $best]
+    set figures [list fpeak_min_ghz [expr {[lindex [kobmeas::worst $fpeaks min] 0] / 1e9}] \
         fpeak_max_ghz [expr {[lindex [kobmeas::worst $fpeaks max] 0] / 1e9}] \
         best_code $best \
         gain_best_db [lindex $gains $best] \
         rejection_db [lindex $rejections $best] \
-        best_fpeak_ghz [expr {[lindex $fpeaks $best] / 1e9}] \
-        best_q [dict get $peak q]
+        best_fpeak_ghz [expr {$best_fpeak / 1e9}] \
+        best_q [dict get $peak q] \
+        centring_pct [expr {100.0 * abs($best_fpeak / $f0 - 1.0)}]]
+    if {[llength $rises]} {
+        lappend figures fpeak_rise_min_pct [lindex [kobmeas::worst $rises min] 0]
+    }
+    set figures
 }

@@ -269,8 +269,32 @@ foreach {number order} {1 up 2 down} {
             [expr {[dict get $figures best_code] == $code}] \
             [near [dict get $figures gain_best_db] $gain 0.02] \
             [near [dict get $figures best_fpeak_ghz] [expr {$f0 / 1e9}] [expr {$f0 / 1e11}]] \
-            [near [dict get $figures best_q] 2.0 0.1]
-    } {0 {fpeak_min_ghz fpeak_max_ghz best_code gain_best_db rejection_db best_fpeak_ghz best_q} ok ok 1 ok ok ok}
+            [near [dict get $figures best_q] 2.0 0.1] \
+            [near [dict get $figures centring_pct] [expr {100.0 * abs($f0 / 1.25e9 - 1)}] 0.1] \
+            [near [dict get $figures fpeak_rise_min_pct] \
+                [expr {($order eq "up" ? 1 : -1) * 100.0 * ((1.6 / 0.9) ** (1 / 15.0) - 1)}] 0.2]
+    } {0 {fpeak_min_ghz fpeak_max_ghz best_code gain_best_db rejection_db best_fpeak_ghz best_q centring_pct fpeak_rise_min_pct} ok ok 1 ok ok ok ok ok}
+}
+
+# Peaks rising 4 % a code, but for one step of 1 %, early or late
+proc write_steps {dir small} {
+    file mkdir $dir
+    set f0 0.8e9
+    for {set code 0} {$code < 16} {incr code} {
+        if {$code > 0} {
+            set f0 [expr {$f0 * ($code == $small ? 1.01 : 1.04)}]
+        }
+        write_rlc [file join $dir ac_code$code.txt] $f0 2.0
+    }
+}
+
+foreach {number small} {7 2 8 13} {
+    test meas-5.$number "tuning.tcl finds the smallest rise at code $small" {
+        set dir [file join $scratch codes_step$small]
+        write_steps $dir $small
+        lassign [cli tuning.tcl -dir $dir -codes 16] status out
+        list $status [near [dict get [figures $out] fpeak_rise_min_pct] 1.0 0.1]
+    } {0 ok}
 }
 
 test meas-5.3 {tuning.tcl rejection is the gain at 1.25 GHz over 3.75 GHz} {
@@ -606,6 +630,59 @@ test meas-11.21 {tuning.tcl empty code file fails} {
     file copy -force [file join $cases empty.txt] [file join $dir ac_code0.txt]
     fails [cli tuning.tcl -dir $dir -codes 1]
 } failed
+
+# Edge settling after a supply ramp: a sine clock whose delay relaxes from
+# 40 ps to its final value with a 20 ns time constant, so its edges stay
+# 2 ps away until 20 ns x ln(20) after the ramp end at 50 ns.
+proc write_relaxing {path start tau} {
+    global pi period
+    write_trace $path {time vout} 300e-9 4e-12 [list t [format {
+        set delay [expr {$t < %1$g ? 40e-12 : 10e-12 + 30e-12 * exp(-($t - %1$g) / %2$g)}]
+        list [expr {sin(2 * %3$.15g * ($t - $delay) / %4$g)}]
+    } $start $tau $pi $period]]
+}
+
+test meas-12.1 {edge_settle finds the 2 ps point of a relaxing delay} {
+    set path [write_relaxing [file join $scratch relax_code0.txt] 50e-9 20e-9]
+    set table [kobmeas::read_table $path {time vout}]
+    set settle [kobmeas::edge_settle [dict get $table time] [dict get $table vout] 50e-9 $period 2e-12]
+    near [expr {1e9 * $settle}] [expr {20 * log(15)}] 0.85
+} ok
+
+test meas-12.2 {edge_settle is not fooled by a factor of 2 in tolerance} {
+    set path [file join $scratch relax_code0.txt]
+    set table [kobmeas::read_table $path {time vout}]
+    set settle [kobmeas::edge_settle [dict get $table time] [dict get $table vout] 50e-9 $period 4e-12]
+    near [expr {1e9 * $settle}] [expr {20 * log(7.5)}] 0.85
+} ok
+
+test meas-12.3 {edge_settle.tcl takes the worst code in both orders} {
+    set slow [write_relaxing [file join $scratch relax_code15.txt] 50e-9 35e-9]
+    set fast [file join $scratch relax_code0.txt]
+    lassign [cli edge_settle.tcl -ramp_end 50e-9 $fast $slow] status1 out1
+    lassign [cli edge_settle.tcl -ramp_end 50e-9 $slow $fast] status2 out2
+    list $status1 $status2 \
+        [near [dict get [figures $out1] edge_settle_ns] [expr {35 * log(15)}] 1.5] \
+        [near [dict get [figures $out2] edge_settle_ns] [expr {35 * log(15)}] 1.5] \
+        [near [dict get [figures $out1] edge_settle_code0_ns] [expr {20 * log(15)}] 0.85]
+} {0 0 ok ok ok}
+
+test meas-12.4 {edge_settle.tcl fails on edges still moving in the last 20 cycles} {
+    set path [write_relaxing [file join $scratch relax_code3.txt] 270e-9 20e-9]
+    lassign [cli edge_settle.tcl -ramp_end 50e-9 $path] status out err
+    list [fails [list $status $out $err]] [string match {*not settled*} $err]
+} {failed 1}
+
+foreach {number name arguments} [list \
+    5 {missing file} [list -ramp_end 50e-9 [file join $scratch missing_code0.txt]] \
+    6 {garbled file} [list -ramp_end 50e-9 [file join $cases garbled.txt]] \
+    7 {no file} [list -ramp_end 50e-9] \
+    8 {file without a code} [list -ramp_end 50e-9 [file join $scratch ramp.txt]] \
+] {
+    test meas-12.$number "edge_settle.tcl $name fails" {
+        fails [cli edge_settle.tcl {*}$arguments]
+    } failed
+}
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,36 @@
+* kobclk_stage gain: differential gain at 1.25 GHz of one stage on bench bias fixtures
+vdd vdd 0 {vdd}
+
+* tail bias, 35 uA into a diode 1:22 with the tail
+itail vdd vtail 35u
+xdtail vtail vtail 0 0 sg13_lv_nmos w=3.6u l=0.26u ng=1
+
+* I2 at mid code into a diode the size of one sink
+ii2 vdd vbn2 22u
+xdi2 vbn2 vbn2 0 0 sg13_lv_nmos w=16u l=0.26u ng=8
+
+* Input common mode and M2 gate, near what the repeater's bias block gives at tt.
+* vb follows the supply, as the bias block's vb does (vdd - 0.79 V at tt, ss_hot and ff_cold).
+vcmsrc cmsrc 0 0.84
+rcm cmsrc vcm 1k
+vvbsrc vbsrc 0 {vdd-0.79}
+rvb vbsrc vb 1k
+
+* 100 Ohm differential source
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn vcm vtail vbn2 vb vdd 0 kobclk_stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set num_threads=1
+save outp outn
+ac lin 1 1.25e9 1.25e9
+let gain_db = db(v(outp) - v(outn))
+echo "gain_db = $&gain_db"
+.endc
+.end
