@@ -23,28 +23,28 @@ xm dc gc sc 0 sg13_lv_nmos w={w} l={l} ng={ng}
 .ends
 
 * stage 1
-xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=24u l=0.18u ng=12
-xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=24u l=0.18u ng=12
+xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=28u l=0.18u ng=14
+xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=28u l=0.18u ng=14
 xs1m2p xdut.xs1.gap xdut.vb xdut.o1p xdut.o1p lone_pmos w=48u l=0.13u ng=24
 xs1m2n xdut.xs1.gan xdut.vb xdut.o1n xdut.o1n lone_pmos w=48u l=0.13u ng=24
 xs1msp xdut.xs1.gap xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
 xs1msn xdut.xs1.gan xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=80u l=0.26u ng=20
-xs1mxt xdut.xs1.xs xdut.vbn2 0 lone_nmos w=40u l=0.26u ng=20
+xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=88u l=0.26u ng=22
+xs1mxt xdut.xs1.xs xdut.vbn2 0 lone_nmos w=21u l=0.26u ng=3
 
 * stage 2
-xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=24u l=0.18u ng=12
-xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=24u l=0.18u ng=12
+xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=28u l=0.18u ng=14
+xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=28u l=0.18u ng=14
 xs2m2p xdut.xs2.gap xdut.vb xdut.o2p xdut.o2p lone_pmos w=48u l=0.13u ng=24
 xs2m2n xdut.xs2.gan xdut.vb xdut.o2n xdut.o2n lone_pmos w=48u l=0.13u ng=24
 xs2msp xdut.xs2.gap xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
 xs2msn xdut.xs2.gan xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=80u l=0.26u ng=20
-xs2mxt xdut.xs2.xs xdut.vbn2 0 lone_nmos w=40u l=0.26u ng=20
+xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=88u l=0.26u ng=22
+xs2mxt xdut.xs2.xs xdut.vbn2 0 lone_nmos w=21u l=0.26u ng=3
 
 * buffer and bias
-xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=80u l=0.26u ng=20
-xbmsr xdut.vb xdut.vbn2 0 lone_nmos w=2u l=0.26u ng=1
+xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30
+xbmsr xdut.vb xdut.vbn2 0 lone_nmos w=4u l=0.26u ng=2
 xbmx xdut.xb.xr xdut.xb.ncore 0 lone_nmos w=36u l=1u ng=6
 
 .control

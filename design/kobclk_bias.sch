@@ -198,8 +198,8 @@ C {lab_pin.sym} 1340 -250 0 0 {name=l_vtailc lab=vtailc}
 N 1400 -200 1400 -170 {lab=vss}
 N 1400 -170 1400 -140 {lab=vss}
 C {lab_pin.sym} 1400 -140 0 0 {name=l_mtdc_vss lab=vss}
-T {1:18 of the CML tail,
-0.61 mA there} 1415 -140 0 0 0.2 0.2 {}
+T {1:27 of the CML tail,
+0.9 mA there} 1415 -140 0 0 0.2 0.2 {}
 
 T {DAC cascode bias} 1560 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -360 0 0 {name=MCD
@@ -412,9 +412,9 @@ the supply} 975 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 470 0 0 {name=M2R
 model=sg13_lv_pmos
 spiceprefix=X
-w=6u
+w=12u
 l=0.13u
-ng=3
+ng=6
 m=1}
 N 1200 420 1200 440 {lab=xr}
 N 1200 470 1200 440 {lab=xr}
@@ -422,25 +422,25 @@ N 1160 470 1140 470 {lab=vb}
 N 1140 470 1140 530 {lab=vb}
 N 1140 530 1200 530 {lab=vb}
 C {lab_pin.sym} 1140 530 0 0 {name=l_vb lab=vb}
-T {M2 at one eighth, same
-density, so X stays at
+T {M2 at one quarter, same
+density, so X stays near
 xr at every code} 1300 440 0 0 0.2 0.2 {}
 N 1200 500 1200 530 {lab=vb}
 N 1200 530 1200 560 {lab=vb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 590 0 0 {name=MSR
 model=sg13_lv_nmos
 spiceprefix=X
-w=2u
+w=4u
 l=0.26u
-ng=1
+ng=2
 m=1}
 N 1160 590 1130 590 {lab=vbn2}
 C {lab_pin.sym} 1130 590 0 0 {name=l_msr_vbn2 lab=vbn2}
 N 1200 590 1200 620 {lab=vss}
 N 1200 620 1200 640 {lab=vss}
 C {lab_pin.sym} 1200 640 0 1 {name=l_msr_vss lab=vss}
-T {I2 over 8, same density
-as the stage sinks} 1300 580 0 0 0.2 0.2 {}
+T {I2 over 4, pulls vb down
+at start-up at every code} 1300 580 0 0 0.2 0.2 {}
 
 T {decoupling, MOS gates of about 0.2 pF each} 1440 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 360 0 0 {name=DP
@@ -507,19 +507,6 @@ N 1810 550 1810 570 {lab=vss}
 C {lab_pin.sym} 1810 570 0 1 {name=l_dtc_vss lab=vss}
 N 1770 520 1750 520 {lab=vtailc}
 C {lab_pin.sym} 1750 520 0 0 {name=l_dtc_vtailc lab=vtailc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 520 0 0 {name=DB
-model=sg13_lv_nmos
-spiceprefix=X
-w=10u
-l=2u
-ng=2
-m=1}
-N 2060 490 2060 520 {lab=vss}
-N 2060 520 2060 550 {lab=vss}
-N 2060 550 2060 570 {lab=vss}
-C {lab_pin.sym} 2060 570 0 1 {name=l_db_vss lab=vss}
-N 2020 520 2000 520 {lab=vb}
-C {lab_pin.sym} 2000 520 0 0 {name=l_db_vb lab=vb}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 680 0 0 {name=D1
 model=sg13_lv_nmos

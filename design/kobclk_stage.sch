@@ -79,9 +79,9 @@ T {inductor on outn} -800 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -600 0 0 {name=M1N
 model=sg13_lv_pmos
 spiceprefix=X
-w=24u
+w=28u
 l=0.18u
-ng=12
+ng=14
 m=1}
 N -440 -600 -440 -630 {lab=vdd}
 N -440 -630 -440 -660 {lab=vdd}
@@ -130,24 +130,24 @@ T {gm/ID 19, ID/W 2.1 A/m at mid code
 C {sg13g2_pr/cap_cmim.sym} -700 -340 0 0 {name=CGN
 model=cap_cmim
 spiceprefix=X
-w=2.6u
-l=2.6u
+w=4u
+l=4u
 text_size_5=0}
 N -700 -420 -700 -370 {lab=gan}
 N -700 -310 -700 -280 {lab=vss}
 N -520 -280 -700 -280 {lab=vss}
 N -700 -280 -740 -280 {lab=vss}
 C {lab_pin.sym} -740 -280 0 0 {name=l_cgn_vss lab=vss}
-T {10 fF on top of M1's
-own gate capacitance} -920 -360 0 0 0.2 0.2 {}
+T {24 fF beside M1's gate, lowers
+Q_G and so the noise of M2 and the sink} -920 -360 0 0 0.2 0.2 {}
 
 T {inductor on outp} 600 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 1 {name=M1P
 model=sg13_lv_pmos
 spiceprefix=X
-w=24u
+w=28u
 l=0.18u
-ng=12
+ng=14
 m=1}
 N 440 -600 440 -630 {lab=vdd}
 N 440 -630 440 -660 {lab=vdd}
@@ -196,16 +196,16 @@ T {gm/ID 19, ID/W 2.1 A/m at mid code
 C {sg13g2_pr/cap_cmim.sym} 660 -340 0 0 {name=CGP
 model=cap_cmim
 spiceprefix=X
-w=2.6u
-l=2.6u
+w=4u
+l=4u
 text_size_5=0}
 N 660 -420 660 -370 {lab=gap}
 N 660 -310 660 -280 {lab=vss}
 N 520 -280 660 -280 {lab=vss}
 N 660 -280 700 -280 {lab=vss}
 C {lab_pin.sym} 700 -280 0 1 {name=l_cgp_vss lab=vss}
-T {10 fF on top of M1's
-own gate capacitance} 770 -360 0 0 0.2 0.2 {}
+T {24 fF beside M1's gate, lowers
+Q_G and so the noise of M2 and the sink} 770 -360 0 0 0.2 0.2 {}
 
 N -300 -540 -300 -780 {lab=outn}
 N -300 -780 900 -780 {lab=outn}
@@ -216,13 +216,13 @@ C {sg13g2_pr/rppd.sym} 0 -540 1 0 {name=RSH
 model=rppd
 spiceprefix=X
 w=0.5u
-l=4.6u
+l=7.6u
 b=0
 body=vss
 text_size_3=0}
 N -300 -540 -30 -540 {lab=outn}
 N 30 -540 300 -540 {lab=outp}
-T {2.4 kOhm, with gm2 compensated
+T {3.9 kOhm, with gm2 compensated
 it sets most of the loss at X} -100 -620 0 0 0.2 0.2 {}
 
 N -300 -540 -300 -360 {lab=outn}
@@ -233,16 +233,16 @@ N 300 -360 300 -70 {lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -300 0 1 {name=MXN
 model=sg13_lv_nmos
 spiceprefix=X
-w=10u
+w=20u
 l=0.13u
-ng=2
+ng=4
 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -300 0 0 {name=MXP
 model=sg13_lv_nmos
 spiceprefix=X
-w=10u
+w=20u
 l=0.13u
-ng=2
+ng=4
 m=1}
 N -160 -330 -160 -360 {lab=outn}
 N -300 -360 -160 -360 {lab=outn}
@@ -258,11 +258,11 @@ N -160 -300 -230 -300 {lab=vss}
 C {lab_pin.sym} -230 -300 0 0 {name=l_mxn_vss lab=vss}
 N 160 -300 230 -300 {lab=vss}
 C {lab_pin.sym} 230 -300 0 1 {name=l_mxp_vss lab=vss}
-T {gm/ID 17 at mid code
+T {gm/ID 20 at mid code
 (sg13_lv_nmos l=0.13 table)
 weak inversion, so gm follows I2
 as gm2 does} -260 -460 0 0 0.2 0.2 {}
-T {gm/ID 17 at mid code
+T {gm/ID 20 at mid code
 (sg13_lv_nmos l=0.13 table)
 weak inversion, so gm follows I2
 as gm2 does} 60 -460 0 0 0.2 0.2 {}
@@ -275,17 +275,17 @@ C {lab_wire.sym} -80 -240 0 0 {name=l_xs lab=xs}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -180 0 0 {name=MXT
 model=sg13_lv_nmos
 spiceprefix=X
-w=112u
+w=21u
 l=0.26u
-ng=56
+ng=3
 m=1}
 N -40 -180 -70 -180 {lab=vbn2}
 C {lab_pin.sym} -70 -180 0 0 {name=l_mxt_vbn2 lab=vbn2}
 N 0 -180 0 -150 {lab=vss}
 N 0 -150 0 -130 {lab=vss}
 C {lab_pin.sym} 0 -130 0 1 {name=l_mxt_vss lab=vss}
-T {5 I2 at the VDS it sees,
-density of the I2 sinks} 100 -200 0 0 0.2 0.2 {}
+T {about 2.5 I2 at the VDS it sees,
+7 um fingers keep vbn2's load low} 100 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -40 0 0 {name=MP
 model=sg13_lv_nmos
@@ -321,15 +321,15 @@ C {lab_wire.sym} -160 40 0 0 {name=l_tail lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=MT
 model=sg13_lv_nmos
 spiceprefix=X
-w=80u
+w=88u
 l=0.26u
-ng=20
+ng=22
 m=1}
 N -40 100 -70 100 {lab=vtail}
 C {lab_pin.sym} -70 100 0 0 {name=l_mt_vtail lab=vtail}
 N 0 100 0 130 {lab=vss}
 N 0 130 0 150 {lab=vss}
 C {lab_pin.sym} 0 150 0 1 {name=l_mt_vss lab=vss}
-T {gm/ID 12, ID/W 9.6 A/m
+T {gm/ID 12, ID/W 8.8 A/m
 VDS,sat 0.17 V
-22 times the bias diode} 100 80 0 0 0.2 0.2 {}
+24 times the bias diode, 0.85 mA} 100 80 0 0 0.2 0.2 {}

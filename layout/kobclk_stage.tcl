@@ -5,25 +5,26 @@
 # Device sizes, as in design/kobclk_stage.sch (w total and l in um)
 set size {
     pair        {w 40   l 0.13 ng 20}
-    tail        {w 80   l 0.26 ng 20}
-    M1          {w 24   l 0.18 ng 12}
+    tail        {w 88   l 0.26 ng 22}
+    M1          {w 28   l 0.18 ng 14}
     M2          {w 48   l 0.13 ng 24}
     sink        {w 16   l 0.26 ng 8}
-    cross       {w 10   l 0.13 ng 2}
-    cross_tail  {w 112  l 0.26 ng 56}
+    cross       {w 20   l 0.13 ng 4}
+    cross_tail  {w 21   l 0.26 ng 3}
     Cc          {w 16.3 l 16.3}
-    CG          {w 2.6  l 2.6}
+    CG          {w 4    l 4}
     Rb          {w 0.5  l 9.5}
-    Rsh         {w 0.5  l 4.6}
+    Rsh         {w 0.5  l 7.6}
 }
 
 # Floor plan spacings (um)
 set rail 2.0
-set bus 1.0
 set shared_bus 1.8
 set clearance 0.3
 set row_gap 0.6
-set riser_x 8.0
+set signal 0.6
+set signal_space 1.2
+set well_space 1.8
 
 # Fixed seed, as the kit's magicrc advises for repeatable GDS writes
 random seed 4242
@@ -38,12 +39,13 @@ proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+proc area {x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    set left [snap [expr {min($x1, $x2)}]]
-    set right [snap [expr {max($x1, $x2)}]]
-    set bottom [snap [expr {min($y1, $y2)}]]
-    set top [snap [expr {max($y1, $y2)}]]
-    box values $left $bottom $right $top
+    area $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -63,6 +65,11 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
+# Minimum stack centred on a point
+proc post {from to x y} {
+    stack $from $to [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc tap {type x1 y1 x2 y2} {
     rect ${type}sd $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
@@ -70,24 +77,8 @@ proc tap {type x1 y1 x2 y2} {
         [expr {max($x1, $x2) - 0.07}] [expr {max($y1, $y2) - 0.07}]
 }
 
-# Tie ring of 0.3 um taps whose outer edge is the box given
-proc ring {type left bottom right top} {
-    set x1 [expr {min($left, $right)}]
-    set x2 [expr {max($left, $right)}]
-    set y1 [expr {min($bottom, $top)}]
-    set y2 [expr {max($bottom, $top)}]
-    if {$type eq "n"} {
-        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    }
-    tap $type $x1 $y1 [expr {$x1 + 0.3}] $y2
-    tap $type [expr {$x2 - 0.3}] $y1 $x2 $y2
-    tap $type $x1 $y1 $x2 [expr {$y1 + 0.3}]
-    tap $type $x1 [expr {$y2 - 0.3}] $x2 $y2
-}
-
 proc label_port {name layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    area $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -103,17 +94,50 @@ proc generate {kind args} {
     return $generated($key)
 }
 
+# One contact per strip, drains at one end of the finger and sources at the other.
+# Full-length strips put about 15 fF from drain to source on M2, straight across X and G.
+proc stagger {cell model nf pitch finger centre pads} {
+    set contact [expr {$model eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
+    set diffusion [expr {$model eq "sg13_lv_pmos" ? "pdiff" : "ndiff"}]
+    load $cell
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {($i - $nf / 2.0) * $pitch}]
+        set y [expr {$centre + ($i % 2 == 0 ? $pads : -$pads) * ($finger / 2.0 - 0.27)}]
+        area [expr {$x - 0.08}] [expr {$centre - $finger / 2}] [expr {$x + 0.08}] [expr {$centre + $finger / 2}]
+        erase $contact
+        paint $diffusion
+        area [expr {$x - 0.15}] [expr {$centre - $finger / 2}] [expr {$x + 0.15}] [expr {$centre + $finger / 2}]
+        erase m1
+        rect $contact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    }
+    load kobclk_stage
+}
+
 # MOS placed by its channel centre. Finger strips are numbered from 0 at the
 # left (right when flipped); even strips are drains. contacts: both, top or bottom.
-proc mos {name model total_w l nf x y {flip 0} {contacts both}} {
-    global placed
+# pads: 0 for full-length strips, 1 for drain pads on top (sources below), -1 reversed.
+proc mos {name model total_w l nf x y {flip 0} {contacts both} {pads 0}} {
+    global placed generated
     set finger [expr {double($total_w) / $nf}]
     set top [expr {$contacts ne "bottom"}]
     set bottom [expr {$contacts ne "top"}]
-    set cell [generate $model w $finger l $l nf $nf m 1 guard 0 topc $top botc $bottom \
-        conn_gates 1 viagate 0 doports 0]
+    set pitch [expr {$l + 0.38}]
     # The generator centres the cell's box, which a one-sided gate contact moves off the channel.
     set shift [expr {$contacts eq "top" ? 0.095 : ($contacts eq "bottom" ? -0.095 : 0)}]
+    if {$pads == 0} {
+        set cell [generate $model w $finger l $l nf $nf m 1 guard 0 topc $top botc $bottom \
+            conn_gates 1 viagate 0 doports 0]
+    } else {
+        set key "$model $finger $l $nf $top $bottom pads $pads"
+        if {![info exists generated($key)]} {
+            set cell [magic::gencell_makecell sg13g2::$model w $finger l $l nf $nf m 1 guard 0 \
+                topc $top botc $bottom conn_gates 1 viagate 0 viadrn 0 viasrc 0 doports 0]
+            stagger $cell $model $nf $pitch $finger [expr {-$shift}] $pads
+            set generated($key) $cell
+        }
+        set cell $generated($key)
+    }
     box values 0 0 0 0
     if {$flip} {
         getcell $cell child 0 0 parent [snap $x] [snap [expr {$y + $shift}]] h
@@ -124,8 +148,9 @@ proc mos {name model total_w l nf x y {flip 0} {contacts both}} {
     set placed($name,y) $y
     set placed($name,nf) $nf
     set placed($name,w) $finger
-    set placed($name,pitch) [expr {$l + 0.38}]
+    set placed($name,pitch) $pitch
     set placed($name,flip) $flip
+    set placed($name,pads) $pads
 }
 
 proc strip_x {name i} {
@@ -152,17 +177,53 @@ proc right_end {name} {
     return [expr {max([strip_x $name 0], [strip_x $name $::placed($name,nf)])}]
 }
 
+# End strip nearer to x = 0 (inner) or farther from it (outer)
+proc inner_end {name} {
+    set left [left_end $name]
+    set right [right_end $name]
+    return [expr {abs($left) < abs($right) ? $left : $right}]
+}
+
+proc outer_end {name} {
+    set left [left_end $name]
+    set right [right_end $name]
+    return [expr {abs($left) < abs($right) ? $right : $left}]
+}
+
 proc half_height {name} {
     return [expr {$::placed($name,w) / 2.0}]
+}
+
+proc active_top {name} {
+    return [expr {$::placed($name,y) + [half_height $name]}]
+}
+
+proc active_bottom {name} {
+    return [expr {$::placed($name,y) - [half_height $name]}]
+}
+
+# Pad height of a padded device
+proc pad_y {name kind} {
+    global placed
+    set side [expr {$kind eq "drain" ? $placed($name,pads) : -$placed($name,pads)}]
+    return [expr {$placed($name,y) + $side * ([half_height $name] - 0.27)}]
 }
 
 # Metal2 from a device's drain or source strips to y_end, with via2 over via_y1..via_y2
 proc extend {name kind y_end {via_y1 {}} {via_y2 {}}} {
     global placed
-    set reach [expr {[half_height $name] - 0.1}]
-    set from [expr {$y_end > $placed($name,y) ? $placed($name,y) + $reach : $placed($name,y) - $reach}]
+    if {$placed($name,pads) == 0} {
+        set reach [expr {[half_height $name] - 0.1}]
+        set from [expr {$y_end > $placed($name,y) ? $placed($name,y) + $reach : $placed($name,y) - $reach}]
+    } else {
+        set pad [pad_y $name $kind]
+        set from [expr {$y_end > $pad ? $pad - 0.16 : $pad + 0.16}]
+    }
     foreach x [strips $name $kind] {
         rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $y_end
+        if {$placed($name,pads) != 0} {
+            rect via1 [expr {$x - 0.1}] [expr {$pad - 0.1}] [expr {$x + 0.1}] [expr {$pad + 0.1}]
+        }
         if {$via_y1 ne ""} {
             rect via2 [expr {$x - 0.1}] $via_y1 [expr {$x + 0.1}] $via_y2
         }
@@ -188,6 +249,16 @@ proc gate_strap {name side} {
     rect m1 $end [expr {$y + $bar - 0.16}] $outer [expr {$y + $bar}]
     rect m1 $end [expr {$y - $bar}] $outer [expr {$y - $bar + 0.16}]
     return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
+}
+
+# Metal1 tab on a one-sided gate bar, beyond the end strip at x_end; returns its via1 site
+proc gate_tab {name x_end side top} {
+    global placed
+    set y [expr {$top ? [active_top $name] + 0.22 : [active_bottom $name] - 0.22}]
+    set far [expr {$x_end + $side * 0.75}]
+    rect m1 $x_end [expr {$y - 0.08}] $far [expr {$y + 0.08}]
+    rect m1 [expr {$far - $side * 0.3}] [expr {$y - 0.15}] $far [expr {$y + 0.15}]
+    return [list [expr {$far - $side * 0.15}] $y]
 }
 
 # Via1 and via2 on a gate strap at height y, leaving metal3 there
@@ -229,15 +300,14 @@ set tail_bus_y1 [expr {$tail_y + $tail_finger / 2 + 0.37 + $clearance}]
 set tail_bus_y2 [expr {$tail_bus_y1 + $shared_bus}]
 set pair_y [expr {$tail_bus_y2 + $clearance + $pair_finger / 2 + 0.44}]
 
-mos pair_b_l sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf -$pair_b_x $pair_y 1 bottom
-mos pair_b_r sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf $pair_b_x $pair_y 0 bottom
-mos pair_a_l sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf -$pair_a_x $pair_y 1 top
-mos pair_a_r sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf $pair_a_x $pair_y 0 top
+mos pair_b_l sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf -$pair_b_x $pair_y 1 bottom 1
+mos pair_b_r sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf $pair_b_x $pair_y 0 bottom 1
+mos pair_a_l sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf -$pair_a_x $pair_y 1 top 1
+mos pair_a_r sg13_lv_nmos [expr {[get pair w] / 2.0}] $pair_l $pair_half_nf $pair_a_x $pair_y 0 top 1
 mos dummy_l sg13_lv_nmos [expr {2 * $pair_finger}] $pair_l 2 -$dummy_x $pair_y 1 bottom
 mos dummy_r sg13_lv_nmos [expr {2 * $pair_finger}] $pair_l 2 $dummy_x $pair_y 0 top
 
 set pair_strip_end [expr {[right_end pair_a_r] + 0.15}]
-set bus_x [expr {max($pair_strip_end + 0.2, $riser_x + 0.7)}]
 
 # Tail bus, shared: tail drains in its lower half, pair sources in its upper half
 rect m3 [expr {min([left_end tail], -$pair_strip_end) - 0.2}] $tail_bus_y1 \
@@ -277,69 +347,68 @@ foreach side {-1 1} {
     rect m2 $x1 0.85 $x2 [expr {$pair_y + 0.5}]
 }
 
-# Drain buses above the pair: outn (A drains), then outp shared with the cross pair's outp drains
-set outn_bus_y1 [expr {$gate_top_y2 + $clearance}]
-set outn_bus_y2 [expr {$outn_bus_y1 + $bus}]
-set outp_bus_y1 [expr {$outn_bus_y2 + 0.5}]
-set outp_bus_y2 [expr {$outp_bus_y1 + $shared_bus}]
-rect m3 -$bus_x $outn_bus_y1 $bus_x $outn_bus_y2
-rect m3 -$bus_x $outp_bus_y1 $bus_x $outp_bus_y2
-foreach device {pair_a_l pair_a_r} {
-    extend $device drain [expr {$outn_bus_y2 - 0.05}] [expr {$outn_bus_y1 + 0.1}] [expr {$outn_bus_y2 - 0.1}]
-}
-foreach device {pair_b_l pair_b_r} {
-    extend $device drain [expr {$outp_bus_y1 + 0.75}] [expr {$outp_bus_y1 + 0.1}] [expr {$outp_bus_y1 + 0.7}]
-}
-
-# Cross pair: ABBA of single fingers, A (XMXP, gate outn) with bottom contacts,
-# B (XMXN, gate outp) with top contacts; its outn drain bus lies below it
+# Cross pair and cross tail sizes
 set cross_l [get cross l]
 set cross_half_nf [expr {[get cross ng] / 2}]
 set cross_finger [expr {double([get cross w]) / [get cross ng]}]
 set cross_cell [cell_width $cross_half_nf $cross_l]
-set cross_outn_y1 [expr {$outp_bus_y2 + 0.5}]
-set cross_outn_y2 [expr {$cross_outn_y1 + $bus}]
-rect m3 -$bus_x $cross_outn_y1 $bus_x $cross_outn_y2
-set cross_y [expr {$cross_outn_y2 + $clearance + $cross_finger / 2 + 0.44}]
 set cross_b_x [expr {$row_gap / 2 + $cross_cell / 2}]
 set cross_a_x [expr {$row_gap * 1.5 + $cross_cell * 1.5}]
 set cross_half [expr {$row_gap * 1.5 + $cross_cell * 2}]
-mos cross_a_l sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf -$cross_a_x $cross_y 0 bottom
-mos cross_b_l sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf -$cross_b_x $cross_y 1 top
-mos cross_b_r sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf $cross_b_x $cross_y 0 top
-mos cross_a_r sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf $cross_a_x $cross_y 1 bottom
-foreach device {cross_a_l cross_a_r} {
-    extend $device drain [expr {$outp_bus_y2 - 0.75}] [expr {$outp_bus_y2 - 0.7}] [expr {$outp_bus_y2 - 0.1}]
+set cross_tail_finger [expr {double([get cross_tail w]) / [get cross_tail ng]}]
+set cross_tail_half [expr {[cell_width [get cross_tail ng] [get cross_tail l]] / 2}]
+
+# X risers beside the cross pair, outp on the left
+set riser_x [expr {max($cross_half + 0.45, $cross_tail_half + 0.75) + 1.4}]
+
+# Drain buses above the pair: outp (B drains) below outn (A drains)
+set outp_bus_y1 [expr {$gate_top_y2 + 0.4}]
+set outp_bus_y2 [expr {$outp_bus_y1 + $signal}]
+set outn_bus_y1 [expr {$outp_bus_y2 + $signal_space}]
+set outn_bus_y2 [expr {$outn_bus_y1 + $signal}]
+set outp_bus_x [expr {max([right_end pair_b_r] + 0.2, $riser_x + 0.4)}]
+rect m3 -$outp_bus_x $outp_bus_y1 $outp_bus_x $outp_bus_y2
+rect m3 -[expr {$pair_strip_end + 0.05}] $outn_bus_y1 [expr {$pair_strip_end + 0.05}] $outn_bus_y2
+foreach device {pair_b_l pair_b_r} {
+    extend $device drain [expr {$outp_bus_y2 - 0.05}] [expr {$outp_bus_y1 + 0.1}] [expr {$outp_bus_y2 - 0.1}]
 }
-foreach device {cross_b_l cross_b_r} {
-    extend $device drain [expr {$cross_outn_y1 + 0.05}] [expr {$cross_outn_y1 + 0.1}] [expr {$cross_outn_y2 - 0.1}]
+foreach device {pair_a_l pair_a_r} {
+    extend $device drain [expr {$outn_bus_y2 - 0.05}] [expr {$outn_bus_y1 + 0.1}] [expr {$outn_bus_y2 - 0.1}]
 }
 
-# Cross-coupled gates: the bottom line (outn) drops to the outn bus below, the
-# top line (outp) drops past it to the shared outp bus
-set cross_bottom_y2 [expr {$cross_y - $cross_finger / 2 - 0.14}]
-set cross_bottom_y1 [expr {$cross_bottom_y2 - 0.3}]
+# Cross pair: ABBA, A (XMXP, gate outn) with bottom contacts, B (XMXN, gate outp)
+# with top contacts; drains down to the buses, sources up to xs
+set cross_bottom_y1 [expr {$outn_bus_y2 + 0.35}]
+set cross_bottom_y2 [expr {$cross_bottom_y1 + 0.3}]
+set cross_y [expr {$cross_bottom_y2 + 0.14 + $cross_finger / 2}]
 set cross_top_y1 [expr {$cross_y + $cross_finger / 2 + 0.14}]
 set cross_top_y2 [expr {$cross_top_y1 + 0.3}]
+mos cross_a_l sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf -$cross_a_x $cross_y 0 bottom -1
+mos cross_b_l sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf -$cross_b_x $cross_y 1 top -1
+mos cross_b_r sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf $cross_b_x $cross_y 0 top -1
+mos cross_a_r sg13_lv_nmos [expr {[get cross w] / 2.0}] $cross_l $cross_half_nf $cross_a_x $cross_y 1 bottom -1
+foreach device {cross_a_l cross_a_r} {
+    extend $device drain [expr {$outp_bus_y1 + 0.05}] [expr {$outp_bus_y1 + 0.1}] [expr {$outp_bus_y2 - 0.1}]
+}
+foreach device {cross_b_l cross_b_r} {
+    extend $device drain [expr {$outn_bus_y1 + 0.05}] [expr {$outn_bus_y1 + 0.1}] [expr {$outn_bus_y2 - 0.1}]
+}
+
+# Cross-coupled gates: bottom line (outn) and top line (outp) to their risers
 set near_drop [expr {$cross_half + 0.5}]
-set far_drop [expr {$cross_half + 1.3}]
-rect m1 [expr {-$near_drop - 0.45}] $cross_bottom_y1 [expr {$near_drop + 0.45}] $cross_bottom_y2
-rect m1 [expr {-$far_drop - 0.45}] $cross_top_y1 [expr {$far_drop + 0.45}] $cross_top_y2
+rect m1 [expr {-$near_drop - 0.45}] $cross_bottom_y1 [expr {$riser_x + 0.2}] $cross_bottom_y2
+rect m1 [expr {-$riser_x - 0.2}] $cross_top_y1 [expr {$cross_b_x + $cross_cell / 2 + 0.3}] $cross_top_y2
 foreach side {-1 1} {
     set x1 [expr {$side * $near_drop}]
     set x2 [expr {$side * ($near_drop + 0.4)}]
     rect via1 $x1 [expr {$cross_bottom_y1 + 0.05}] $x2 [expr {$cross_bottom_y2 - 0.05}]
-    rect m2 [expr {$x1 - $side * 0.05}] $cross_outn_y1 [expr {$x2 + $side * 0.05}] $cross_bottom_y2
-    rect via2 $x1 [expr {$cross_outn_y1 + 0.1}] $x2 [expr {$cross_outn_y2 - 0.1}]
-    set x1 [expr {$side * $far_drop}]
-    set x2 [expr {$side * ($far_drop + 0.4)}]
-    rect via1 $x1 [expr {$cross_top_y1 + 0.05}] $x2 [expr {$cross_top_y2 - 0.05}]
-    rect m2 [expr {$x1 - $side * 0.05}] [expr {$outp_bus_y2 - 0.75}] [expr {$x2 + $side * 0.05}] $cross_top_y2
-    rect via2 $x1 [expr {$outp_bus_y2 - 0.7}] $x2 [expr {$outp_bus_y2 - 0.1}]
+    rect m2 [expr {$x1 - $side * 0.05}] $outn_bus_y1 [expr {$x2 + $side * 0.05}] $cross_bottom_y2
+    rect via2 $x1 [expr {$outn_bus_y1 + 0.1}] $x2 [expr {$outn_bus_y2 - 0.1}]
 }
+post 1 4 $riser_x [expr {($cross_bottom_y1 + $cross_bottom_y2) / 2}]
+post 1 4 -$riser_x [expr {($cross_top_y1 + $cross_top_y2) / 2}]
 
 # Shared xs bus: cross pair sources in its lower half, cross tail drains in its upper half
-set cross_tail_finger [expr {double([get cross_tail w]) / [get cross_tail ng]}]
 set xs_bus_y1 [expr {$cross_top_y2 + $clearance}]
 set xs_bus_y2 [expr {$xs_bus_y1 + $shared_bus}]
 set cross_tail_y [expr {$xs_bus_y2 + $clearance + $cross_tail_finger / 2 + 0.37}]
@@ -351,90 +420,93 @@ foreach device {cross_a_l cross_b_l cross_b_r cross_a_r} {
 }
 extend cross_tail drain [expr {$xs_bus_y2 - 0.75}] [expr {$xs_bus_y2 - 0.7}] [expr {$xs_bus_y2 - 0.1}]
 
-# I2 sinks beside the cross tail, on the same vbn2 gate; their drains (gap, gan) on buses level with xs
-set sink_cell [cell_width [get sink ng] [get sink l]]
-set sink_x [expr {[right_end cross_tail] + 2.5 + ($sink_cell - 0.3) / 2}]
-mos sink_l sg13_lv_nmos [get sink w] [get sink l] [get sink ng] -$sink_x $cross_tail_y 1
-mos sink_r sg13_lv_nmos [get sink w] [get sink l] [get sink ng] $sink_x $cross_tail_y 0
-foreach side {-1 1} {
-    set tail_strap [gate_strap cross_tail $side]
-    set sink_name [expr {$side < 0 ? "sink_l" : "sink_r"}]
-    set inner_strap [gate_strap $sink_name [expr {-$side}]]
-    set outer_strap [gate_strap $sink_name $side]
-    rect m1 [lindex $tail_strap 0] [expr {$cross_tail_y - 0.15}] [lindex $inner_strap 1] [expr {$cross_tail_y + 0.15}]
-    set sink_bus_x1 [expr {[left_end $sink_name] - 0.2}]
-    set sink_bus_x2 [expr {[right_end $sink_name] + 0.2}]
-    rect m3 $sink_bus_x1 $xs_bus_y1 $sink_bus_x2 $xs_bus_y2
-    extend $sink_name drain [expr {$xs_bus_y2 - 0.75}] [expr {$xs_bus_y2 - 0.7}] [expr {$xs_bus_y2 - 0.1}]
-    set placed($sink_name,outer) $outer_strap
-}
-
 # Middle vss rail with its tie strip
 set middle_rail_y1 [expr {$cross_tail_y + $cross_tail_finger / 2 + 0.37 + $clearance}]
 set middle_rail_y2 [expr {$middle_rail_y1 + $rail}]
 set middle_tie_y [expr {($middle_rail_y1 + $middle_rail_y2) / 2}]
-foreach device {cross_tail sink_l sink_r} {
-    extend $device source [expr {$middle_tie_y + 0.15}]
-}
+extend cross_tail source [expr {$middle_tie_y + 0.15}]
 
-# Active inductors: M2 in its own well (bulk on X) next to the centre, M1 outside it
+# Active inductors, centre outwards: M1, M2 (bulk on X), the I2 sink and CG.
+# G stays above the row and X below it, since any overlap couples the gyrator's two nodes.
 set shunt_length [expr {[get Rsh l] + 1.22}]
 set M1_finger [expr {double([get M1 w]) / [get M1 ng]}]
 set M2_finger [expr {double([get M2 w]) / [get M2 ng]}]
-set pmos_finger [expr {max($M1_finger, $M2_finger)}]
-set x_bus_y1 [expr {$middle_rail_y2 + 0.6}]
-set x_bus_y2 [expr {$x_bus_y1 + $bus}]
-set ring_y1 [expr {$x_bus_y2 + 0.3}]
-set pmos_y [expr {$ring_y1 + 0.3 + 0.35 + $pmos_finger / 2 + 0.37}]
-set ring_y2 [expr {$pmos_y + $pmos_finger / 2 + 0.37 + 0.35 + 0.3}]
-set M2_ring_x1 [expr {$shunt_length / 2 + 1.5}]
-set M2_x [expr {$M2_ring_x1 + 1.4 - 0.15 + [cell_width [get M2 ng] [get M2 l]] / 2}]
-set M2_ring_x2 [expr {$M2_ring_x1 + 2.8 + [get M2 ng] * ([get M2 l] + 0.38)}]
-set M1_ring_x1 [expr {$M2_ring_x2 + 2.8}]
-set M1_x [expr {$M1_ring_x1 + 1.4 - 0.15 + [cell_width [get M1 ng] [get M1 l]] / 2}]
-set M1_ring_x2 [expr {$M1_ring_x1 + 2.8 + [get M1 ng] * ([get M1 l] + 0.38)}]
-set gap_bus_y1 [expr {$ring_y2 + $clearance}]
-set gap_bus_y2 [expr {$gap_bus_y1 + $bus}]
-set vdd_rail_y1 [expr {$gap_bus_y2 + 0.5}]
+set sink_finger [expr {double([get sink w]) / [get sink ng]}]
+set row_finger [expr {max($M1_finger, $M2_finger, $sink_finger)}]
+set x_bus_y1 [expr {$middle_rail_y2 + $signal_space}]
+set x_bus_y2 [expr {$x_bus_y1 + $signal}]
+set M2_tap_y1 [expr {$x_bus_y2 + 0.45}]
+set M2_tap_y2 [expr {$M2_tap_y1 + 0.3}]
+set row_y [expr {$M2_tap_y2 + 0.72 + $row_finger / 2}]
+set M1_half [expr {[get M1 ng] * ([get M1 l] + 0.38) / 2 + 0.15}]
+set M2_half [expr {[get M2 ng] * ([get M2 l] + 0.38) / 2 + 0.15}]
+set sink_half [expr {[get sink ng] * ([get sink l] + 0.38) / 2 + 0.15}]
+set M1_x [expr {$shunt_length / 2 + 0.4 + $M1_half - 0.15}]
+set M1_well_x2 [expr {$M1_x + $M1_half + 0.31}]
+set M2_x [expr {$M1_well_x2 + $well_space + 0.31 + $M2_half}]
+set M2_well_x1 [expr {$M2_x - $M2_half - 0.31}]
+set M2_well_x2 [expr {$M2_x + $M2_half + 0.31}]
+set sink_x [expr {$M2_well_x2 + 0.5 + $sink_half}]
+set G_y1 [expr {$row_y + $row_finger / 2 + 0.7}]
+set G_y2 [expr {$G_y1 + 0.3}]
+set M1_tap_y1 [expr {$row_y + $M1_finger / 2 + 0.72}]
+set M1_tap_y2 [expr {$M1_tap_y1 + 0.3}]
+set vdd_rail_y1 [expr {$M1_tap_y2 + 0.4}]
 set vdd_rail_y2 [expr {$vdd_rail_y1 + $rail}]
+set vb_y [expr {($vdd_rail_y1 + $vdd_rail_y2) / 2}]
+
+# Shared M1 well
+rect nwell [expr {-$M1_well_x2}] [expr {$row_y - $M1_finger / 2 - 0.31}] $M1_well_x2 [expr {$M1_tap_y2 + 0.3}]
 
 foreach side {-1 1} suffix {l r} {
     set flip [expr {$side < 0}]
-    mos M2_$suffix sg13_lv_pmos [get M2 w] [get M2 l] [get M2 ng] [expr {$side * $M2_x}] $pmos_y $flip
-    mos M1_$suffix sg13_lv_pmos [get M1 w] [get M1 l] [get M1 ng] [expr {$side * $M1_x}] $pmos_y $flip
-    ring n [expr {$side * $M2_ring_x1}] $ring_y1 [expr {$side * $M2_ring_x2}] $ring_y2
-    ring n [expr {$side * $M1_ring_x1}] $ring_y1 [expr {$side * $M1_ring_x2}] $ring_y2
+    mos M1_$suffix sg13_lv_pmos [get M1 w] [get M1 l] [get M1 ng] [expr {$side * $M1_x}] $row_y $flip top -1
+    mos M2_$suffix sg13_lv_pmos [get M2 w] [get M2 l] [get M2 ng] [expr {$side * $M2_x}] $row_y $flip bottom 1
+    mos sink_$suffix sg13_lv_nmos [get sink w] [get sink l] [get sink ng] [expr {$side * $sink_x}] $row_y $flip bottom 1
 
-    # X bus under both devices; M2 sources and its ring on it, M1 drains
-    rect m3 [expr {$side * ($shunt_length / 2 - 0.85)}] $x_bus_y1 [expr {$side * $M1_ring_x2}] $x_bus_y2
-    extend M2_$suffix source [expr {$x_bus_y1 + 0.05}] [expr {$x_bus_y1 + 0.1}] [expr {$x_bus_y2 - 0.1}]
-    tie_strips M2_$suffix source $ring_y1 [expr {$ring_y1 + 0.3}]
+    # M2 well and tap
+    rect nwell [expr {$side * $M2_well_x1}] [expr {$M2_tap_y1 - 0.3}] [expr {$side * $M2_well_x2}] \
+        [expr {[active_top M2_$suffix] + 0.31}]
+    set sources [strips M2_$suffix source]
+    tap n [expr {[lindex $sources 0] - $side * 0.15}] $M2_tap_y1 [expr {[lindex $sources end] + $side * 0.15}] $M2_tap_y2
+    tie_strips M2_$suffix source $M2_tap_y1 $M2_tap_y2
+
+    # X bus: M1 drains and M2 sources
+    rect m3 [expr {$side * ($shunt_length / 2 - 0.85)}] $x_bus_y1 [expr {[outer_end M2_$suffix] + $side * 0.3}] $x_bus_y2
     extend M1_$suffix drain [expr {$x_bus_y1 + 0.05}] [expr {$x_bus_y1 + 0.1}] [expr {$x_bus_y2 - 0.1}]
+    extend M2_$suffix source [expr {$x_bus_y1 + 0.05}] [expr {$x_bus_y1 + 0.1}] [expr {$x_bus_y2 - 0.1}]
 
-    # G bus above M2: its drains, M1's gate from the strap nearer M2, and the I2 sink's riser
-    set inner_M1 [gate_strap M1_$suffix [expr {-$side}]]
-    gate_strap M1_$suffix $side
-    set gate_x [strap_up $inner_M1 $pmos_y]
-    rect m2 [expr {$gate_x - 0.2}] $pmos_y [expr {$gate_x + 0.2}] $gap_bus_y2
-    rect via2 [expr {$gate_x - 0.1}] [expr {$gap_bus_y1 + 0.1}] [expr {$gate_x + 0.1}] [expr {$gap_bus_y2 - 0.1}]
-    set gap_bus_end [expr {max(abs($gate_x) + 0.3, $sink_x + 0.6)}]
-    rect m3 [expr {$side * ($M2_ring_x1 + 0.3)}] $gap_bus_y1 [expr {$side * $gap_bus_end}] $gap_bus_y2
-    extend M2_$suffix drain [expr {$gap_bus_y2 - 0.05}] [expr {$gap_bus_y1 + 0.1}] [expr {$gap_bus_y2 - 0.1}]
-    set riser [expr {$side * $sink_x}]
-    rect m4 [expr {$riser - 0.5}] [expr {$xs_bus_y1 + 0.1}] [expr {$riser + 0.5}] [expr {$gap_bus_y2 - 0.1}]
-    rect via3 [expr {$riser - 0.4}] [expr {$xs_bus_y1 + 0.2}] [expr {$riser + 0.4}] [expr {$xs_bus_y2 - 0.2}]
-    rect via3 [expr {$riser - 0.4}] [expr {$gap_bus_y1 + 0.2}] [expr {$riser + 0.4}] [expr {$gap_bus_y2 - 0.2}]
+    # G stub on metal2
+    set tab [gate_tab M1_$suffix [outer_end M1_$suffix] $side 1]
+    set tab_x [lindex $tab 0]
+    rect via1 [expr {$tab_x - 0.1}] [expr {[lindex $tab 1] - 0.1}] [expr {$tab_x + 0.1}] [expr {[lindex $tab 1] + 0.1}]
+    rect m2 [expr {$tab_x - 0.15}] [expr {[lindex $tab 1] - 0.15}] [expr {$tab_x + 0.15}] $G_y2
+    set G_end [expr {[outer_end sink_$suffix] + $side * 0.75}]
+    rect m2 [expr {$tab_x - $side * 0.15}] $G_y1 $G_end $G_y2
+    extend M2_$suffix drain [expr {$G_y1 + 0.05}]
+    extend sink_$suffix drain [expr {$G_y1 + 0.05}]
 
-    # M1 sources up to the vdd rail, its ring tied where they cross it
+    # Sink sources to the middle rail
+    extend sink_$suffix source [expr {$middle_rail_y2 - 0.5}] [expr {$middle_rail_y2 - 0.45}] [expr {$middle_rail_y2 - 0.1}]
+
+    # M1 sources to vdd
     extend M1_$suffix source [expr {$vdd_rail_y2 - 0.05}] [expr {$vdd_rail_y1 + 0.1}] [expr {$vdd_rail_y2 - 0.1}]
-    tie_strips M1_$suffix source [expr {$ring_y2 - 0.3}] $ring_y2
+    tie_strips M1_$suffix source $M1_tap_y1 $M1_tap_y2
 
-    # vb from the M2 strap nearer the centre
-    set inner_M2 [gate_strap M2_$suffix [expr {-$side}]]
-    gate_strap M2_$suffix $side
-    set placed(M2_$suffix,vb) [strap_up $inner_M2 $pmos_y]
+    # vb up between the wells
+    set tab [gate_tab M2_$suffix [inner_end M2_$suffix] [expr {-$side}] 0]
+    set x [lindex $tab 0]
+    post 1 5 $x [lindex $tab 1]
+    rect m5 [expr {$x - 0.2}] [lindex $tab 1] [expr {$x + 0.2}] [expr {$vb_y + 0.25}]
+    set placed(M2_$suffix,vb) $x
+
+    # Sink gate tab for vbn2
+    set tab [gate_tab sink_$suffix [outer_end sink_$suffix] $side 0]
+    set placed(sink_$suffix,vbn2) $tab
 }
-rect m3 $placed(M2_l,vb) [expr {$pmos_y - 0.25}] $placed(M2_r,vb) [expr {$pmos_y + 0.25}]
+set M1_sources [lsort -real [concat [strips M1_l source] [strips M1_r source]]]
+tap n [expr {[lindex $M1_sources 0] - 0.15}] $M1_tap_y1 [expr {[lindex $M1_sources end] + 0.15}] $M1_tap_y2
+rect m5 [expr {$placed(M2_l,vb) - 0.2}] [expr {$vb_y - 0.25}] [expr {$placed(M2_r,vb) + 0.2}] [expr {$vb_y + 0.25}]
 
 # Rsh across X on the centre line
 set shunt [generate rppd w [get Rsh w] l [get Rsh l] m 1 nx 1 bar 0 guard 0 doports 0]
@@ -446,14 +518,14 @@ foreach side {-1 1} {
     via 2 [expr {$x - 0.1}] [expr {$x_bus_y - 0.1}] [expr {$x + 0.1}] [expr {$x_bus_y + 0.1}]
 }
 
-# X risers: outp on the left, outn on the right
-foreach side {-1 1} own [list [list $outp_bus_y1 $outp_bus_y2] [list $outn_bus_y1 $outn_bus_y2 $cross_outn_y1 $cross_outn_y2]] {
+# X risers on metal4
+foreach side {-1 1} bus [list [list $outp_bus_y1 $outp_bus_y2] [list $outn_bus_y1 $outn_bus_y2]] {
     set x [expr {$side * $riser_x}]
-    rect m4 [expr {$x - 0.5}] [expr {$outn_bus_y1 + 0.1}] [expr {$x + 0.5}] [expr {$x_bus_y2 - 0.1}]
-    rect via3 [expr {$x - 0.4}] [expr {$x_bus_y1 + 0.2}] [expr {$x + 0.4}] [expr {$x_bus_y2 - 0.2}]
-    foreach {y1 y2} $own {
-        rect via3 [expr {$x - 0.4}] [expr {$y1 + 0.2}] [expr {$x + 0.4}] [expr {$y2 - 0.2}]
-    }
+    set y1 [lindex $bus 0]
+    set y2 [lindex $bus 1]
+    rect m4 [expr {$x - $signal / 2}] [expr {$y1 + 0.05}] [expr {$x + $signal / 2}] [expr {$x_bus_y2 - 0.05}]
+    rect via3 [expr {$x - 0.2}] [expr {$x_bus_y1 + 0.1}] [expr {$x + 0.2}] [expr {$x_bus_y2 - 0.1}]
+    rect via3 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y2 - 0.1}]
 }
 
 # Coupling capacitors and bias resistors, mirrored at the inputs
@@ -484,27 +556,38 @@ foreach side {-1 1} gate_y [list $gp_y $gn_y] {
 }
 rect m3 [expr {-$bias_x - 0.3}] $vcm_y1 [expr {$bias_x + 0.3}] $vcm_y2
 
-# Gate capacitors over the middle rail: bottom plate on vss, top plate to the G riser
+# Gate capacitors beyond the sinks
 set gate_plate [expr {[get CG w] + 1.2}]
 set gate_cap [generate cap_cmim w [get CG w] l [get CG l] doports 0]
-set gate_cap_x [expr {$sink_x + 0.9 + 1.0 + $gate_plate / 2}]
-set gate_cap_y [expr {($middle_rail_y1 + $middle_rail_y2) / 2}]
+
+# The generator leaves out the Vmim cut below its 2 um minimum, so contact the whole plate.
+if {min([get CG w], [get CG l]) < 2.0} {
+    load $gate_cap
+    rect mimcc [expr {-[get CG w] / 2}] [expr {-[get CG l] / 2}] [expr {[get CG w] / 2}] [expr {[get CG l] / 2}]
+    load kobclk_stage
+}
+set G_y [expr {($G_y1 + $G_y2) / 2}]
+set G_stack_x [expr {$sink_x + $sink_half + 0.7}]
+set gate_cap_x [expr {$G_stack_x + 0.41 + 0.6 + $gate_plate / 2}]
+set vbn2_x [expr {$gate_cap_x + $gate_plate / 2 + 0.4}]
 foreach side {-1 1} {
     set x [expr {$side * $gate_cap_x}]
     box values 0 0 0 0
-    getcell $gate_cap child 0 0 parent [snap $x] [snap $gate_cap_y]
-    stack 3 5 [expr {$x - 0.3}] [expr {$gate_cap_y - 0.3}] [expr {$x + 0.3}] [expr {$gate_cap_y + 0.3}]
-    set riser [expr {$side * $sink_x}]
-    set top_plate [expr {[get CG w] / 2 - 0.2}]
-    rect m6 [expr {$riser - $side * 0.9}] [expr {$gate_cap_y - $top_plate}] $x [expr {$gate_cap_y + $top_plate}]
-    rect m5 [expr {$riser - 0.41}] [expr {$gate_cap_y - 0.41}] [expr {$riser + 0.41}] [expr {$gate_cap_y + 0.9}]
-    rect via5 [expr {$riser - 0.31}] [expr {$gate_cap_y - 0.31}] [expr {$riser + 0.31}] [expr {$gate_cap_y + 0.31}]
-    via 4 [expr {$riser - 0.1}] [expr {$gate_cap_y + 0.6}] [expr {$riser + 0.1}] [expr {$gate_cap_y + 0.8}]
+    getcell $gate_cap child 0 0 parent [snap $x] [snap $G_y]
+    set stack_x [expr {$side * $G_stack_x}]
+    stack 2 5 [expr {$stack_x - 0.31}] [expr {$G_y - 0.31}] [expr {$stack_x + 0.31}] [expr {$G_y + 0.31}]
+    rect via5 [expr {$stack_x - 0.31}] [expr {$G_y - 0.31}] [expr {$stack_x + 0.31}] [expr {$G_y + 0.31}]
+    set top_plate [expr {max([get CG w] / 2 - 0.2, 0.82)}]
+    rect m6 [expr {$stack_x - $side * 0.82}] [expr {$G_y - $top_plate}] [expr {$x + $side * $top_plate}] [expr {$G_y + $top_plate}]
+    set plate_x [expr {$x + $side * ($gate_plate / 2 - 0.5)}]
+    set plate_y [expr {$G_y - $gate_plate / 2 + 0.5}]
+    stack 3 5 [expr {$plate_x - 0.2}] [expr {$plate_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$plate_y + 0.2}]
+    rect m4 [expr {$plate_x - 0.3}] [expr {$middle_rail_y1 + 0.1}] [expr {$plate_x + 0.3}] [expr {$plate_y + 0.3}]
+    rect via3 [expr {$plate_x - 0.2}] [expr {$middle_rail_y1 + 0.2}] [expr {$plate_x + 0.2}] [expr {$middle_rail_y2 - 0.2}]
 }
 
 # Rails, bottom and middle vss tie strips, and the vss straps at the edges
-set half_width [expr {max($bias_x + 2.4, $M1_ring_x2 + 1.5, $gate_cap_x + $gate_plate / 2 + 1.5,
-    [right_end sink_r] + 2.5)}]
+set half_width [expr {max($bias_x + 2.4, $vbn2_x + 1.7)}]
 rect m3 -$half_width 0 $half_width $rail
 foreach y [list [expr {$rail / 2}] $middle_tie_y] {
     tap p [expr {-$half_width + 0.3}] [expr {$y - 0.15}] [expr {$half_width - 0.3}] [expr {$y + 0.15}]
@@ -513,7 +596,8 @@ foreach y [list [expr {$rail / 2}] $middle_tie_y] {
     rect via2 [expr {-$half_width + 0.4}] [expr {$y - 0.1}] [expr {$half_width - 0.4}] [expr {$y + 0.1}]
 }
 rect m3 -$half_width $middle_rail_y1 $half_width $middle_rail_y2
-rect m3 -$half_width $vdd_rail_y1 $half_width $vdd_rail_y2
+set vdd_x [expr {[lindex $M1_sources end] + 0.4}]
+rect m3 -$vdd_x $vdd_rail_y1 $vdd_x $vdd_rail_y2
 foreach side {-1 1} {
     set x1 [expr {$side * ($half_width - 0.2)}]
     set x2 [expr {$side * ($half_width - 1.2)}]
@@ -522,23 +606,36 @@ foreach side {-1 1} {
     rect via3 [expr {$x1 - $side * 0.1}] [expr {$middle_rail_y1 + 0.2}] [expr {$x2 + $side * 0.1}] [expr {$middle_rail_y2 - 0.2}]
 }
 
-# Bias inputs brought to the left edge on metal3
+# Bias inputs on metal3 from the left edge
 set tail_strap [gate_strap tail -1]
 gate_strap tail 1
 set x [strap_up $tail_strap $tail_y]
 rect m3 -$half_width [expr {$tail_y - 0.25}] $x [expr {$tail_y + 0.25}]
-set x [strap_up $placed(sink_l,outer) $cross_tail_y]
-rect m3 -$half_width [expr {$cross_tail_y - 0.25}] $x [expr {$cross_tail_y + 0.25}]
+set cross_tail_strap [gate_strap cross_tail -1]
+gate_strap cross_tail 1
+strap_up $cross_tail_strap $cross_tail_y
+rect m3 -$half_width [expr {$cross_tail_y - 0.25}] [expr {$vbn2_x + 0.2}] [expr {$cross_tail_y + 0.25}]
+foreach side {-1 1} suffix {l r} {
+    set x [lindex $placed(sink_$suffix,vbn2) 0]
+    set y [lindex $placed(sink_$suffix,vbn2) 1]
+    set riser [expr {$side * $vbn2_x}]
+    post 1 2 $x $y
+    rect m2 $x [expr {$y - 0.15}] $riser [expr {$y + 0.15}]
+    post 2 4 $riser $y
+    rect m4 [expr {$riser - 0.2}] [expr {$cross_tail_y - 0.25}] [expr {$riser + 0.2}] $y
+    rect via3 [expr {$riser - 0.1}] [expr {$cross_tail_y - 0.15}] [expr {$riser + 0.1}] [expr {$cross_tail_y + 0.15}]
+}
 
 # Ports
 label_port vss m3 -$half_width 0 [expr {-$half_width + 2}] $rail
-label_port vdd m3 -$half_width $vdd_rail_y1 [expr {-$half_width + 2}] $vdd_rail_y2
+label_port vdd m3 -$vdd_x $vdd_rail_y1 [expr {-$vdd_x + 2}] $vdd_rail_y2
 label_port vtail m3 -$half_width [expr {$tail_y - 0.25}] [expr {-$half_width + 1}] [expr {$tail_y + 0.25}]
 label_port vbn2 m3 -$half_width [expr {$cross_tail_y - 0.25}] [expr {-$half_width + 1}] [expr {$cross_tail_y + 0.25}]
 label_port vcm m3 [expr {-$bias_x - 0.3}] $vcm_y1 [expr {-$bias_x + 0.7}] $vcm_y2
-label_port vb m3 -0.5 [expr {$pmos_y - 0.25}] 0.5 [expr {$pmos_y + 0.25}]
-label_port outp m3 [expr {-$M1_ring_x2}] $x_bus_y1 [expr {-$M1_ring_x2 + 1}] $x_bus_y2
-label_port outn m3 [expr {$M1_ring_x2 - 1}] $x_bus_y1 $M1_ring_x2 $x_bus_y2
+label_port vb m5 -0.5 [expr {$vb_y - 0.25}] 0.5 [expr {$vb_y + 0.25}]
+set x_end [expr {abs([outer_end M2_l]) + 0.3}]
+label_port outp m3 -$x_end $x_bus_y1 [expr {-$x_end + 1}] $x_bus_y2
+label_port outn m3 [expr {$x_end - 1}] $x_bus_y1 $x_end $x_bus_y2
 label_port inp m6 [expr {-$coupling_x - 1}] [expr {$coupling_y - 1}] [expr {-$coupling_x + 1}] [expr {$coupling_y + 1}]
 label_port inn m6 [expr {$coupling_x - 1}] [expr {$coupling_y - 1}] [expr {$coupling_x + 1}] [expr {$coupling_y + 1}]
 
