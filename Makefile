@@ -56,6 +56,10 @@ pending:
 typical: netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/kobclk.toml $$bench --corner tt | grep "^$$bench " || exit 1; done
 
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings: netlists layout
+	tclsh bench/crossings.tcl
+
 test: check-gmid netlists layout unit signoff pending
 
 clean:

@@ -15,7 +15,7 @@ set wr_vecnames
 alterparam code = $best
 reset
 save sp sn outp outn
-tran 5p 42n 0 5p
+tran 10p 42n 0 10p
 let vin = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 wrdata tran.txt vin vout

@@ -24,7 +24,7 @@ wrdata noise.txt onoise
 
 * carrier
 save outp outn
-tran 5p 57n 0 5p
+tran 10p 57n 0 10p
 let vout = v(outp)-v(outn)
 wrdata tran.txt vout
 .endc

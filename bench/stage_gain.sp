@@ -1,12 +1,12 @@
-* kobclk_stage gain: differential gain at 1.25 GHz of one stage on bench bias fixtures
+* kobclk_stage gain: peak differential gain of one stage at mid-code I2 on bench bias fixtures
 vdd vdd 0 {vdd}
 
-* tail bias, 35 uA into a diode 1:22 with the tail
+* tail bias, 35 uA into a diode 1:24 with the tail
 itail vdd vtail 35u
 xdtail vtail vtail 0 0 sg13_lv_nmos w=3.6u l=0.26u ng=1
 
 * I2 at mid code into a diode the size of one sink
-ii2 vdd vbn2 22u
+ii2 vdd vbn2 39u
 xdi2 vbn2 vbn2 0 0 sg13_lv_nmos w=16u l=0.26u ng=8
 
 * Input common mode and M2 gate, near what the repeater's bias block gives at tt.
@@ -29,8 +29,11 @@ cloadn outn 0 50f
 .control
 set num_threads=1
 save outp outn
-ac lin 1 1.25e9 1.25e9
-let gain_db = db(v(outp) - v(outn))
-echo "gain_db = $&gain_db"
+ac dec 100 0.2e9 8e9
+let gain = db(v(outp) - v(outn))
+meas ac peak_gain_db max gain
+meas ac fpeak when gain=peak_gain_db-0.01 rise=1
+let fpeak_ghz = fpeak/1e9
+echo "fpeak_ghz = $&fpeak_ghz"
 .endc
 .end

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save sp sn outp outn vdd#branch
-tran 5p 32n 0 5p
+tran 10p 32n 0 10p
 meas tran idd avg i(vdd) from=16n to=32n
 let idd_ma = -1000*idd
 echo "idd_ma = $&idd_ma"

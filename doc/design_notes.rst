@@ -120,3 +120,95 @@ low side did not fall 3 dB. A run that gives no figure is no catch, so the fault
 count. The script now needs the -3 dB points at the best code only (its Q is the only one
 printed), and the planted fault is a ten-times narrow CML tail diode, caught by the
 supply row.
+
+Gain that fell with the code
+----------------------------
+
+M2 works as a common-gate device from X into G, so gm2 is a parallel loss at X that
+grows with I2. The first circuit lost about 0.65 dB of peak gain a code and its best
+code never sat at 1.25 GHz. A cross-coupled NMOS pair across X now cancels most of that
+loss. Its tail mirrors vbn2, so its current, and in weak inversion its gm, follows I2
+as gm2 does. With the pair the peak gain changes by 0.1 to 0.3 dB a code (schematic,
+``signoff sim signoff/kobclk.toml tuning`` at the four corners). Rsh had to come down
+from 8 to about 3 kOhm to hold the chain gain, and the DAC was re-spaced for the range
+that the corners need.
+
+Mirror ratio and finger width
+-----------------------------
+
+The first cross-pair tail (40 um in four fingers) gave clearly more compensation than
+40 um in twenty fingers at the density of the I2 sinks. At these densities the kit's
+model gives a wide finger more current per micron, and the tail also sits at a lower
+VDS than the DAC diode. The tail is now sized by simulation (21 um in three fingers,
+about 2.5 I2), and its wide fingers also keep the gate load on vbn2 small.
+
+Compensation and carrier compression
+------------------------------------
+
+The negative conductance holds for small signals only. A weak-inversion pair is linear
+over about 2 n VT, so at the second stage's swing the compensation drops out and the
+carrier is compressed by 3.5 to 4.5 dB, while .noise sees the full small-signal gain.
+The noise row at ss_cold fell to -131.4 dBc/Hz. Less compensation with a larger Rsh did
+not help (the stages' own pairs compress as well). What helped was more tail current in
+the stages (0.77 to 0.85 mA) and in the CML (0.61 to 0.9 mA, with 150 Ohm of
+degeneration to hold its gain), and a 24 fF C_G, which lowers Q_G and with it the noise
+of M2 and the I2 sinks at the centred code.
+
+Headroom of the cross pair
+--------------------------
+
+The cross pair's common source sits a VGS below X, and its tail needs its VDS,sat plus
+50 mV there. At ss_hot and code 15 the first pair (10 um) left -10 mV. The pair is now
+20 um, so it stays in weak inversion and its VGS is lower. Each later change of the top
+current was checked against this margin and vb at ss_cold, which trade against M1 at
+ff, 105 C, 1.08 V, because VSD1 + VSD2 equals VSG1. M1 went from 24 to 28 um to close
+the last of these.
+
+Start-up at code 0
+------------------
+
+At code 0 and ss_cold the edges first settled 329 ns after the supply ramp. Two nodes
+were slow. vbn2 carried the gates of every I2 sink and cross-pair tail, including those
+of the benches' load copy, which shared kobclk's bias. vb was pulled down only by the
+replica's I2/8 sink against a 0.2 pF MOS decoupling capacitor. The load copy now has its
+own bias and DAC, the cross-pair tail uses wide fingers, the replica is a quarter of M2
+(I2/4), and vb has no decoupling to vss. Code 0 then settled in 175 ns at ss_cold.
+
+Wiring on the gyrator nodes
+---------------------------
+
+The first drawn stage put 18.7 fF between X and G and about 35 fF of wiring on G, which
+raised L and cut the chain's range at tt from 1.98 to 1.47 GHz. The layout was redrawn
+with each side's M1, M2, sink and C_G next to each other, G as a short Metal2 stub, X on
+Metal3 and Metal4, and one contact at the end of each finger. X to G is now 0.8 fF, all
+wiring on G 6.6 fF and on X about 16 fF per side (``signoff extract
+signoff/kobclk_stage.toml``). The extracted stage still gives about 1.5 dB less chain gain
+at ss_cold than the schematic, from the drawn devices themselves.
+
+The n-well junction of M2
+-------------------------
+
+The kit's n-well diode (ddnwpsub) is refused by signoff inside a leaf cell, and Magic's
+extraction rules for the kit give the n-well no capacitance to the substrate. The
+junction is therefore placed in the top netlist on each X, with the drawn well's area
+and edge (47.8 um2, 33.6 um). It lowered every peak by about 5 %.
+
+Range against code room
+-----------------------
+
+At a fixed code the peak at ss_cold sits about 1.9 times lower than at ff, 105 C,
+1.32 V. A linear DAC must put 1.25 GHz at code 2 or above at the fast end and still
+reach 1.5 GHz at code 15 at the slow end. That leaves little room, and the base cell
+cannot be made much smaller, because code 0 then rings after a step (4.8 mV at ss_cold
+with a 1.5 uA base) and starts up slowly. The DAC gives 3.6 uA plus 4.4 uA a code.
+
+Supply ripple path
+------------------
+
+With the ripple on one block's supply at a time (tt, 10 mV at 100 MHz) the stages' own
+supply carried it: 0.21 ps/mV from stage 1, 0.13 from stage 2, 0.02 from the CML. The
+DAC and bias alone read 0.34 and 0.29 ps/mV, but together only 0.04, because vbp is
+meant to follow vdd in both. Inside the bias block vb moved most against the X node that
+its M2 sits on, because its decoupling went to vss. Referencing C_G and a vb decoupling
+to vdd cut the worst case (300 MHz) by about 40 % in a copy of the deck, which is not
+enough for the row.

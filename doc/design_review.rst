@@ -68,7 +68,8 @@ last column names the row or run that now covers the case. Rows are those of
      - high
      - The model bench reads net voltages and rebuilds lone devices in a side deck.
      - Model bench with the stage's layout key. Not built yet (pending). The headroom bench
-       still uses device probes and needs the same change before the stage is drawn.
+       reads net voltages and sets lone device copies to them, and runs on the extracted
+       stage in CI.
    * - R8
      - Inductor noise was under-counted, and the limit is 11.2 nV/sqrt(Hz) input-referred
        because the input is a square clock.
@@ -82,8 +83,8 @@ last column names the row or run that now covers the case. Rows are those of
      - Test cases in tests/meas.test: a delayed sine gives no miss, one deleted cycle gives
        one, a trace that ends mid-cycle fails, a lead-in baseline is ignored.
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 Two more cases were found later by reading the plan. Both held for the plan.
 
@@ -111,3 +112,136 @@ Two more cases were found later by reading the plan. Both held for the plan.
      - The core is started by a fraction of iref that is always on.
      - Project rows core_start (core held at zero current on a settled supply, then iref
        applied) and slow_ramp (100 us supply ramp) at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read as netlists and waveforms, and a second reader ran
+benches of its own beside the project's. These cases were found. The last column says
+what covers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Peak gain fell about 0.65 dB a code because M2's source puts gm2 straight across X,
+       so the best code sat at 0.9 to 1.17 GHz and half of the DAC was dead range.
+     - high
+     - A cross-coupled NMOS pair across X whose tail mirrors vbn2, so its negative
+       conductance follows I2 as gm2 does, and a re-spaced DAC (3.6 uA plus 4.4 uA a code).
+     - Rows centring and code_room at every corner, centring_fast_hot and
+       code_room_fast_hot at ff, 105 C, both supplies; ringing rows at every code for the
+       added negative conductance.
+   * - L2
+     - The leaf cells were device lists typed out into schematics with no wire.
+     - high
+     - The four leaf cells are drawn by hand in xschem and are the sources. The device lists
+       and their writer are gone.
+     - ``make netlists`` from the drawn schematics, and LVS of the drawn stage against that
+       netlist in signoff/kobclk_stage.toml.
+   * - L3
+     - Headroom had no mismatch margin: 10 of 30 samples missed 50 mV at ss_cold, limited
+       by vb from a 6 um replica.
+     - high
+     - The replica is a quarter of M2 instead of an eighth, and the top I2 is lower.
+     - Rows headroom_mismatch (30 samples, ss_cold) and headroom_mismatch_fast_hot (30
+       samples, ff, 105 C, 1.08 V).
+   * - L4
+     - The noise row had 1.9 dB of margin at ss_cold before any extracted capacitance.
+     - medium
+     - The CML tail went to 0.9 mA, which sets the output carrier, the stage tails to
+       0.85 mA and C_G up to 24 fF of MIM to cut the Q_G weighting of M2's and the sinks'
+       noise.
+     - Row noise on the extracted stage at every corner.
+   * - L5
+     - Nothing checked that the peak rises with the code under mismatch.
+     - medium
+     - Binary cells at one density, the MSB eight fingers.
+     - Row monotonic, 30 samples at tt.
+   * - S1
+     - Supply ripple moved the output edges more than an inverter repeater's.
+     - high
+     - The path was found block by block (design notes). Removing vb's decoupling to vss
+       was done for start-up. Referencing C_G and a vb decoupling to vdd was tried in a
+       copy and is not in the circuit.
+     - Bench ripple and row supply_rejection at every corner. Not met (pending).
+   * - S2
+     - Start-up at code 0 was held back by vb, which only an I2/8 sink pulled down.
+     - medium
+     - The vb replica sink carries I2/4, vb has no decoupling to vss, and the load copy in
+       the benches has its own bias instead of hanging on kobclk's vb and vbn2.
+     - Row startup_codes (codes 0 and 15, edges within 2 ps) at every corner and
+       startup_codes_fast_hot at ff, 105 C.
+   * - S3
+     - A stopped clock becomes a false clock down the spine.
+     - medium
+     - Later work: a signal detector that mutes the output.
+     - Listed in signoff/pending (stopped_clock).
+   * - S4
+     - M2's n-well on X was missing from the schematic, so the peak read 5 to 9 % high.
+     - medium
+     - The kit's n-well diode ddnwpsub with the drawn well's area and edge sits on each X in
+       the top netlist, because signoff accepts no such diode inside a leaf cell and
+       Magic's extraction rules for the kit carry no n-well capacitance.
+     - Tuning, centring and noise rows, which all run with the junction in place; the
+       tool limitation is listed in signoff/pending.
+
+Review of the loss compensation
+-------------------------------
+
+The compensated stage was read once more, by hand calculation only, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The best code can land off centre when hot, because the cross pair's gm falls behind
+       gm2 at high codes and adjacent codes nearly tie at 1.25 GHz.
+     - high
+     - The cross pair was widened to 20 um so that it stays in weak inversion, and its tail
+       uses wide fingers.
+     - Rows centring and centring_fast_hot.
+   * - C2
+     - The compensation holds for small signals only, so it adds to the carrier compression
+       and costs the noise row.
+     - high
+     - More tail current in the stages and the CML, and a larger C_G.
+     - Row noise, which prints compression_db beside it.
+   * - C3
+     - The cross pair's tail was not in the headroom bench and sat at the limit.
+     - high
+     - Added to the headroom bench. The cross pair is wider, so its VGS is lower.
+     - Rows headroom, headroom_fast_hot and the two mismatch rows.
+   * - C4
+     - Ringing after a step at code 0 was not shown on the compensated netlist, and a low
+       code-0 current let the coupling tail through.
+     - medium
+     - Rb is 5 kOhm (Rb Cc 2 ns), and the DAC's base cell is 3.6 uA.
+     - Rows ringing_differential and ringing_common_mode at every code.
+   * - C5
+     - A lower code-0 current made the start-up at code 0 slower.
+     - medium
+     - As S2.
+     - Row startup_codes.
+   * - C6
+     - The top of the range at ss_cold was close to 1.5 GHz before the well junction.
+     - medium
+     - The DAC's top current went to 70 uA with the junction in place.
+     - Row tuning_high on the extracted stage.
+
+Checked and found sound by the same reading: no second stable state of the cross pair at
+power-up or any code (its DC loop gain against the inductor's DC conductance is about
+0.02), a positive net conductance at X at every frequency, and supply current at mid code
+inside the limit.
