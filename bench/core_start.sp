@@ -19,8 +19,12 @@ alter iref2 dc = 0
 save xdut.vtail
 tran 1n 3u 0 5n
 meas tran vtail_start find v(xdut.vtail) at=99n
+* A core that leaks itself on before iref arrives reads zero.
 meas tran crossing when v(xdut.vtail)=$normal*0.95 rise=1
 let core_start_ns = 1e9*(crossing - 100n)
+if core_start_ns < 0
+  let core_start_ns = 0
+end
 echo "core_start_ns = $&core_start_ns"
 echo "vtail_held_v = $&vtail_start"
 .endc

@@ -53,7 +53,7 @@ foreach index 1 2 3 4 5
   alterparam sine_f = $freqs[$index]
   reset
   save sp sn outp outn clkp clkn refp refn vdd
-  tran 5p $stops[$index] 0 5p
+  tran 10p $stops[$index] 0 10p
   let vin = v(sp)-v(sn)
   let vout = v(outp)-v(outn)
   let ref_in = v(clkp)-v(clkn)

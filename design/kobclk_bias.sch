@@ -382,12 +382,12 @@ C {sg13g2_pr/rppd.sym} 960 360 0 0 {name=RX
 model=rppd
 spiceprefix=X
 w=1u
-l=10.6u
+l=10.4u
 b=0
 body=vss
 text_size_3=0}
 N 960 330 960 280 {lab=vdd}
-T {2.8 kOhm, X sits 0.39 V
+T {2.75 kOhm, X sits 0.38 V
 below vdd at tt} 800 315 0 0 0.2 0.2 {}
 N 960 390 960 420 {lab=xr}
 N 960 420 960 490 {lab=xr}
@@ -412,9 +412,9 @@ the supply} 975 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 470 0 0 {name=M2R
 model=sg13_lv_pmos
 spiceprefix=X
-w=12u
+w=16u
 l=0.13u
-ng=6
+ng=8
 m=1}
 N 1200 420 1200 440 {lab=xr}
 N 1200 470 1200 440 {lab=xr}
@@ -422,9 +422,9 @@ N 1160 470 1140 470 {lab=vb}
 N 1140 470 1140 530 {lab=vb}
 N 1140 530 1200 530 {lab=vb}
 C {lab_pin.sym} 1140 530 0 0 {name=l_vb lab=vb}
-T {M2 at one quarter, same
-density, so X stays near
-xr at every code} 1300 440 0 0 0.2 0.2 {}
+T {a third of M2's width at a quarter
+of its current, so vb sits a little
+higher than X needs, for vb's room} 1300 440 0 0 0.2 0.2 {}
 N 1200 500 1200 530 {lab=vb}
 N 1200 530 1200 560 {lab=vb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 590 0 0 {name=MSR

@@ -212,3 +212,20 @@ meant to follow vdd in both. Inside the bias block vb moved most against the X n
 its M2 sits on, because its decoupling went to vss. Referencing C_G and a vb decoupling
 to vdd cut the worst case (300 MHz) by about 40 % in a copy of the deck, which is not
 enough for the row.
+
+A core that starts on its own
+-----------------------------
+
+In one clean-clone run at ss_cold the core_start bench found vtail already at 0.49 V
+before iref was applied, so its measure found no crossing and the run failed. The core
+had leaked itself on. The bench now reads such a start as zero, since a core that
+starts without iref is what the row wants.
+
+Stale netlists while tuning
+---------------------------
+
+Sizes were tried by editing build/xschem netlists, which ``make netlists`` does not
+rebuild when the schematic is older. One round of headroom runs therefore used a vb
+replica (16 um, 2.75 kOhm) that the schematic did not have, and the clean-clone run
+showed 38 mV at ss_cold. The schematic now carries those values. Trial netlists are
+rebuilt with ``make -B netlists``.

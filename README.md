@@ -34,76 +34,106 @@ and one active inductor per side (Ou and Ferreira, Design considerations of CMOS
 inductor for low power applications, Section 2.1). M1 (PMOS, source at vdd, gate G)
 carries the pair's half current plus I2. M2 (PMOS, source X, gate vb, drain G, bulk on X
 in its own well) carries I2, which an NMOS sink pulls from G. The inductance is
-CG/(gm1 gm2), so the resonance rises with I2 through gm2. M2 runs in weak inversion,
-where its gm is I2 over the thermal voltage.
+C_G/(gm1 gm2), so the resonance rises with I2 through gm2. M2 runs in weak inversion,
+where its gm is I2 over n VT.
+
+M2's source also puts gm2 straight across X as a loss, so on its own the peak gain fell
+about 0.65 dB a code. A cross-coupled NMOS pair across X cancels most of it. Its tail
+mirrors the DAC's vbn2, so its current, and in weak inversion its gm, follows I2 as gm2
+does, and the peak gain now changes by 0.1 to 0.3 dB a code. The best code (the highest
+gain at 1.25 GHz) is then the one whose peak sits near 1.25 GHz, which is what the later
+start-up code search needs.
 
 The bias block holds an rppd-referenced constant-gm core that iref starts and keeps
-alive. The core sets the tails and the DAC's unit current, so the pair's gm follows
-1/R and weak-inversion gm2 stays flat over temperature. Replicas set vcm1, vcm2 and vcmc
-(the pair's VGS plus 0.3 V of tail headroom) and vb (a 1:8 copy of M2 carrying I2/8 from
-a node held a core-derived drop below vdd). The DAC gives I2 = 3 uA + code x 3.5 uA,
-from 3 to 55.5 uA in every sink.
+alive. The core sets the tails and the DAC's unit current, so the pair's gm follows 1/R
+and weak-inversion gm2 stays flat over temperature. Replicas set vcm1, vcm2 and vcmc and
+vb (a narrower copy of M2 at I2/4, from a node held a core-derived drop below vdd). The
+DAC gives I2 = 3.6 uA + code x 4.4 uA in every sink.
+
+| Stage device | Size | Why |
+|---|---|---|
+| pair | 40/0.13 um | gm/ID 12.6 at 0.42 mA a side |
+| tail | 88/0.26 um | 0.85 mA, 24 times the bias diode |
+| M1 | 28/0.18 um | VSD,sat under the X drop at ff, 105 C, 1.08 V |
+| M2 | 48/0.13 um, own n-well | weak inversion at every code |
+| I2 sink | 16/0.26 um | 1:1 with the DAC diode |
+| C_G | 24 fF MIM | lowers Q_G and with it M2's and the sink's noise |
+| cross pair | 20/0.13 um | weak inversion, so its gm follows I2 |
+| cross tail | 21/0.26 um | about 2.5 I2 |
+| Rsh | 3.9 kOhm | the loss that is left at X |
+| Cc, Rb | 400 fF, 5 kOhm | Rb Cc 2 ns |
 
 The design choices and every failure met on the way are in doc/design_notes.rst. The
-plan's review and the run that covers each of its cases are in doc/design_review.rst.
+plan's reviews and the run that covers each of their cases are in doc/design_review.rst.
+The crossing runs outside CI are in doc/crossings.rst.
+
+The stage is drawn in Magic by layout/kobclk_stage.tcl with the kit's device generators:
+the pair in common-centroid with dummies, the two inductor halves mirrored about the
+centre line, Rsh on that line and the tail below the pair (75 x 43 um).
+
+![kobclk_stage layout](doc/kobclk_stage_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the four leaf cells, kit
-junction areas, wire-load estimates in design/kobclk.spice), from
-`signoff run signoff/kobclk.toml` on the circuits of this revision, at the corners tt
-(1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
--40 C). Nothing is extracted yet, and the Verilog-A model is not built yet. The run ends
-SIGNOFF OPEN: every row on transistors is met, and model_agreement is the one open row.
+The figures below come from `signoff run signoff/kobclk.toml` in a clean clone of
+revision b7d7c85 with the tuned stages extracted from the layout, stopped after the
+benches listed (the ripple, start-up-code and mismatch runs had not finished). After that
+run the vb replica went from 12 to 16 um and its drop resistor from 2.8 to 2.75 kOhm,
+which moved the headroom rows; their figures are from `signoff sim signoff/kobclk.toml
+headroom` on the revision that carries that change. Corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). CI's run of each
+revision is the figure of record, and what is not met stands in signoff/pending.
 
-| Row | Limit | tt | Worst | Worst at | Status |
+| Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
-| tuning_low | at most 1 GHz | 0.669 | 0.828 | ff_cold | met |
-| tuning_high | at least 1.5 GHz | 2.318 | 1.855 | ss_cold | met |
-| gain | at least 12 dB | 16.53 | 14.40 | ss_cold | met |
-| rejection | at least 10 dB | 14.73 | 14.22 | ff_cold | met |
-| swing | at least 300 mVpp | 581 | 386 | ss_cold | met |
-| function | at most 0 cycles | 0 | 0 | every corner | met |
-| function_typical (code 8) | at most 0 cycles | 0 | | tt only | met |
-| duty (30 mismatch samples) | 47 to 53 % | | 49.53 | tt, sample 17 | met |
-| noise (estimate) | at most -132 dBc/Hz | -135.5 | -133.9 | ss_cold | met |
-| ringing_differential | at most 1 mV | 0.126 | 0.437 | ss_hot | met |
-| ringing_common_mode | at most 1 mV | 0.075 | 0.102 | ss_hot | met |
-| startup | at most 200 ns | 20.6 | 107.0 | ss_cold | met |
-| supply (code 8) | at most 3.6 mA | 2.717 | | tt only | met |
+| tuning_low | at most 1 GHz | 0.564 | 0.706 | ff_cold | extracted |
+| tuning_high | at least 1.5 GHz | 1.971 | 1.565 | ss_cold | extracted |
+| gain | at least 12 dB | 13.99 | 12.81 | ss_cold | extracted |
+| rejection | at least 10 dB | 19.8 | 19.2 | ff_cold | extracted |
+| centring | at most 10 % | 2.5 | 9.0 | ss_hot | extracted |
+| code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
+| swing | at least 300 mVpp | 457 | 333 | ss_cold | extracted |
+| function | 0 missed cycles | 0 | 0 | every corner | extracted |
+| function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
+| duty (30 samples) | 47 to 53 % | | 49.16 to 50.56 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -133.4 | -132.3 | ss_cold | extracted |
+| ringing_differential | at most 1 mV | 0.17 | 0.32 | ss_cold, code 0 | extracted |
+| ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
+| startup | at most 200 ns | 43.8 | 113.4 | ss_cold | extracted |
+| supply (code 8) | at most 3.6 mA | 3.33 | | tt only | extracted |
+| headroom | at least 50 mV | | 52.4 | ss_cold | extracted |
+| headroom_fast_hot | at least 50 mV | | 52.5 | ff, 105 C, 1.08 V | extracted |
+| core_start | at most 1000 ns | 112 | 136 | ss_cold | extracted |
+| slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
+| swing_fast_hot | at least 300 mVpp | | 425 | ff, 105 C, 1.08 V | extracted |
+| supply_rejection | at most 0.5 | 2.35 | | tt | schematic, missed |
 | model_agreement | at most 5 % | | | | model not built |
-| tuning_low_stretch | at most 0.9 GHz | 0.669 | 0.828 | ff_cold | met (stretch) |
-| tuning_high_stretch | at least 1.7 GHz | 2.318 | 1.855 | ss_cold | met (stretch) |
-| noise_stretch | at most -138 dBc/Hz | -135.5 | -133.9 | ss_cold | missed (stretch) |
-
-The project adds rows of its own from the plan and its reviews:
-
-| Row | Limit | tt | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| headroom (codes 0, 8, 15) | at least 50 mV | 106 | 56 | ss_cold | met |
-| core_start | at most 1000 ns | 109 | 132 | ss_cold | met |
-| slow_ramp (100 us ramp) | at most 2 % | 4e-5 | 1e-4 | ss_hot | met |
-| headroom_fast_hot | at least 50 mV | | 58.5 | ff, 105 C, 1.08 V | met |
-| tuning_low_fast_hot | at most 1 GHz | | 0.894 | ff, 105 C, 1.32 V | met |
-| tuning_high_fast_hot | at least 1.5 GHz | | 2.478 | ff, 105 C, 1.08 V | met |
-| gain_fast_hot | at least 12 dB | | 15.63 | ff, 105 C, 1.08 V | met |
-| swing_fast_hot | at least 300 mVpp | | 597 | ff, 105 C, 1.08 V | met |
-| function_fast_hot | at most 0 cycles | | 0 | both supplies | met |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
-analysis.
+analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
+peak gain at mid-code I2 is 6.2 to 7.2 dB extracted.
 
 ## Use
 
-The project needs ngspice 45, xschem, tclsh with tcllib, the IHP SG13G2 kit under
-PDK_ROOT and the sign-off command `signoff`. `signoff` is the project's sign-off: the
+The project needs ngspice 45, xschem, Magic, a Python with the klayout module (PYTHON_EXE),
+tclsh with tcllib, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. `signoff` is the project's sign-off: the
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. What is
 not met or not built yet is listed in signoff/pending, which the test run prints.
 
 Run the repeater at the typical corner and print its figures:
 
     make typical
+
+Draw the stage and write its GDS into build/layout, and its picture:
+
+    make layout
+    make layout-picture
+
+Run the shortest bench of each block at the crossings of the specification's ranges
+(outside CI, into doc/crossings.rst):
+
+    make crossings
 
 Build everything from source and run all tests and the whole sign-off (this is what CI
 runs):
@@ -114,11 +144,11 @@ runs):
 
 | Folder | Contents |
 |---|---|
-| design/src | leaf cells as device lists with the reason for each size |
-| design | xschem schematics and symbols typed out from design/src by design/schgen.tcl, and the hand-written top design/kobclk.spice |
+| design | hand-drawn xschem schematics and symbols of the four leaf cells, and the hand-written top design/kobclk.spice |
+| layout | the Magic script of the drawn stage, the GDS fix-up and the picture script |
 | gmid | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by gmid/gmid.tcl from gmid/gmid.sp |
-| bench | ngspice testbenches, one analysis each |
+| bench | ngspice testbenches, one analysis each, and the crossing runs |
 | meas | Tcl scripts that turn what a bench writes into figures |
 | tests | tcltest cases of the scripts, and the planted fault |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | plan review and design notes |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | plan reviews, design notes, crossing runs and the layout picture |
