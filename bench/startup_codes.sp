@@ -12,7 +12,7 @@ foreach code 0 15
   alterparam code = $code
   reset
   save outp outn
-  tran 10p 260n 0 10p
+  tran 10p 300n 0 10p
   let vout = v(outp)-v(outn)
   wrdata tran_code{$code}.txt vout
 end

@@ -79,8 +79,8 @@ The figures below come from `signoff run signoff/kobclk.toml` in a clean clone o
 revision b7d7c85 with the tuned stages extracted from the layout, stopped after the
 benches listed (the ripple, start-up-code and mismatch runs had not finished). After that
 run the vb replica went from 12 to 16 um and its drop resistor from 2.8 to 2.75 kOhm,
-which moved the headroom rows; their figures, and those of monotonic, are from `signoff
-sim signoff/kobclk.toml` runs of the headroom and tuning benches on the revision that
+which moved the headroom rows; their figures, and those of monotonic and startup_codes, are from `signoff
+sim signoff/kobclk.toml` runs of the headroom, tuning and startup_codes benches on the revision that
 carries that change. Corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). CI's run of each
 revision is the figure of record, and what is not met stands in signoff/pending.
@@ -107,6 +107,8 @@ revision is the figure of record, and what is not met stands in signoff/pending.
 | core_start | at most 1000 ns | 112 | 136 | ss_cold | extracted |
 | slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
 | swing_fast_hot | at least 300 mVpp | | 425 | ff, 105 C, 1.08 V | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | | 183.1 | ss_cold, code 0 | extracted |
+| startup_codes_fast_hot | at most 200 ns | | 123.1 | ss, 105 C (stand-in run) | extracted |
 | monotonic (30 samples) | rise above 0.1 % | 2.55 | | tt | extracted |
 | headroom_mismatch (30 samples) | at least 50 mV | | 31.3 | ss_cold | extracted, missed |
 | supply_rejection | at most 0.5 | 2.35 | | tt | schematic, missed |
