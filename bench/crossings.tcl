@@ -10,16 +10,16 @@ set out build/crossings
 
 # Crossings as bench/crossings.toml defines them
 set crossings {
-    x_ss_cold          "ss, 1.08 V, -40 C, wcs passives (slow and cold)"
-    x_ff_hot_low       "ff, 1.08 V, 105 C, bcs passives (fast and hot at low supply)"
-    x_ss_bcs_low_cold  "ss, 1.08 V, -40 C, bcs passives"
-    x_ss_bcs_low_hot   "ss, 1.08 V, 105 C, bcs passives"
-    x_ss_bcs_high_cold "ss, 1.32 V, -40 C, bcs passives"
-    x_ss_bcs_high_hot  "ss, 1.32 V, 105 C, bcs passives"
-    x_ff_wcs_low_cold  "ff, 1.08 V, -40 C, wcs passives"
-    x_ff_wcs_low_hot   "ff, 1.08 V, 105 C, wcs passives"
-    x_ff_wcs_high_cold "ff, 1.32 V, -40 C, wcs passives"
-    x_ff_wcs_high_hot  "ff, 1.32 V, 105 C, wcs passives"
+    x_ss_cold          -40 1.08 "ss, 1.08 V, -40 C, wcs passives (slow and cold)"
+    x_ff_hot_low       105 1.08 "ff, 1.08 V, 105 C, bcs passives (fast and hot at low supply)"
+    x_ss_bcs_low_cold  -40 1.08 "ss, 1.08 V, -40 C, bcs passives"
+    x_ss_bcs_low_hot   105 1.08 "ss, 1.08 V, 105 C, bcs passives"
+    x_ss_bcs_high_cold -40 1.32 "ss, 1.32 V, -40 C, bcs passives"
+    x_ss_bcs_high_hot  105 1.32 "ss, 1.32 V, 105 C, bcs passives"
+    x_ff_wcs_low_cold  -40 1.08 "ff, 1.08 V, -40 C, wcs passives"
+    x_ff_wcs_low_hot   105 1.08 "ff, 1.08 V, 105 C, wcs passives"
+    x_ff_wcs_high_cold -40 1.32 "ff, 1.32 V, -40 C, wcs passives"
+    x_ff_wcs_high_hot  105 1.32 "ff, 1.32 V, 105 C, wcs passives"
 }
 set benches {
     tuning     "tuned stages and DAC"
@@ -50,22 +50,11 @@ proc run_one {bench corner temp vdd} {
     return [list ok $rows]
 }
 
-proc conditions {corner} {
-    set channel [open $::config]
-    set text [read $channel]
-    close $channel
-    if {![regexp "name = \"$corner\"\[^\\\[\]*?vdd = (\[0-9.\]+)\[^\\\[\]*?temp = (-?\[0-9\]+)" $text -> vdd temp]} {
-        error "$::config defines no corner $corner with vdd and temp"
-    }
-    list $temp $vdd
-}
-
 # Runs
 file mkdir $out
 set lines {}
 set misses 0
-foreach {corner description} $crossings {
-    lassign [conditions $corner] temp vdd
+foreach {corner temp vdd description} $crossings {
     foreach {bench block} $benches {
         puts stderr "crossings: $bench at $corner"
         lassign [run_one $bench $corner $temp $vdd] status result
@@ -96,7 +85,7 @@ puts $channel "the verdict that ``signoff sim`` printed for one row at that cros
 puts $channel ""
 puts $channel "Crossings:"
 puts $channel ""
-foreach {corner description} $crossings {
+foreach {corner temp vdd description} $crossings {
     puts $channel "- ``$corner``: $description"
 }
 puts $channel ""
