@@ -7,8 +7,8 @@ PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := signoff/kobclk.toml signoff/kobclk_stage.toml
 
-.PHONY: all netlists layout layout-picture gmid check-gmid unit signoff pending typical crossings test clean
-all: netlists layout
+.PHONY: all netlists layout extract layout-picture gmid check-gmid unit signoff pending typical crossings test clean
+all: netlists layout extract
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap.
 build/xschem/%.spice: design/%.sch design/%.sym
@@ -25,6 +25,14 @@ build/layout/kobclk_stage.gds: layout/kobclk_stage.tcl layout/fix_gds.py
 	$(PYTHON_EXE) layout/fix_gds.py $@
 
 layout: build/layout/kobclk_stage.gds
+
+# Our own extraction for the repeater's benches, fingers merged; see layout/extract.tcl.
+build/extracted/kobclk_stage.spice: build/layout/kobclk_stage.gds build/xschem/kobclk_stage.spice layout/extract.tcl
+	rm -rf build/extracted
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
+	@grep -q '^.subckt kobclk_stage ' $@ || { echo "no extracted subcircuit in $@"; exit 1; }
+
+extract: build/extracted/kobclk_stage.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/kobclk_stage.gds doc/kobclk_stage_layout.png
@@ -45,7 +53,7 @@ check-gmid:
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -53,11 +61,11 @@ pending:
 	@cat signoff/pending
 
 # Every bench once at the typical corner, figures only.
-typical: netlists layout
+typical: netlists layout extract
 	@for bench in $(BENCHES); do signoff sim signoff/kobclk.toml $$bench --corner tt | grep "^$$bench " || exit 1; done
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
-crossings: netlists layout
+crossings: netlists layout extract
 	tclsh bench/crossings.tcl
 
 test: check-gmid netlists layout unit signoff pending

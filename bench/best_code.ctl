@@ -2,8 +2,7 @@
 set best = 0
 set bestgain = -1000
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
+  .include set_code.ctl
   save outp outn
   ac lin 1 1.25e9 1.25e9
   let gain = db(v(outp)-v(outn))

@@ -30,14 +30,13 @@ set benches {
 
 # One run
 # signoff sim prints its own verdict for every row that the bench feeds, so the
-# table keeps those lines as they are. A run that prints none is an error.
+# table keeps those lines as they are. It exits non-zero when a row is missed, so a
+# failed exit counts as an error only when no verdict was printed.
 proc run_one {bench corner temp vdd} {
     set folder [file join $::out ${bench}_$corner]
     set command [list signoff sim $::config $bench --corner $corner \
         --at temp=$temp --at vdd=$vdd --samples 0 -j 1 --out $folder]
-    if {[catch {exec {*}$command 2>@1} text]} {
-        return [list error [lindex [split [string trim $text] \n] end]]
-    }
+    set failed [catch {exec {*}$command 2>@1} text]
     set rows {}
     foreach line [split $text \n] {
         if {[regexp {^row (\S+), (met|missed)[^:]*: (.*)$} $line -> name verdict figure]} {
@@ -45,6 +44,10 @@ proc run_one {bench corner temp vdd} {
         }
     }
     if {![llength $rows]} {
+        if {$failed} {
+            set lines [lsearch -all -inline -not [split [string trim $text] \n] "child process exited abnormally"]
+            return [list error [lindex $lines end]]
+        }
         return [list error "no row verdict in the output of [join $command]"]
     }
     return [list ok $rows]

@@ -51,8 +51,7 @@ xbmx xdut.xb.xr xdut.xb.ncore 0 lone_nmos w=36u l=1u ng=6
 set num_threads=1
 let worst = 10
 foreach code 0 8 15
-  alterparam code = $code
-  reset
+  .include set_code.ctl
   op
   foreach copy xs1m1p xs1m1n xs1m2p xs1m2n xs2m1p xs2m1n xs2m2p xs2m2n
     let margin = abs(@n.{$copy}.xm.nsg13_lv_pmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_pmos[vdss])

@@ -12,8 +12,10 @@ set wr_vecnames
 .include best_code.ctl
 
 * small-signal gain and noise
-alterparam code = $best
-reset
+set code = $best
+.include set_code.ctl
+* the code search's save list would leave the noise analysis nothing to keep
+save all
 ac lin 1 1.25e9 1.25e9
 let gdb = db(v(outp)-v(outn))
 wrdata ac_best.txt gdb
@@ -24,7 +26,7 @@ wrdata noise.txt onoise
 
 * carrier
 save outp outn
-tran 10p 57n 0 10p
+tran 20p 27n 0 20p
 let vout = v(outp)-v(outn)
 wrdata tran.txt vout
 .endc

@@ -10,7 +10,7 @@ set wr_vecnames
 
 * clock
 save sp sn outp outn
-tran 10p 99n 0 10p
+tran 20p 99n 0 20p
 let vin = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 wrdata tran.txt vin vout

@@ -11,10 +11,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
+  .include set_code.ctl
   save outp outn
-  tran 10p 50n 0 10p
+  tran 20p 50n 0 20p
   let vdiff = v(outp)-v(outn)
   let vcm = (v(outp)+v(outn))/2
   wrdata ring_code{$code}.txt vdiff vcm

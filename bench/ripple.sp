@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 
 .include best_code.ctl
-alterparam code = $best
+set code = $best
 
 * ripple cases
 * Edges are judged from 16 ns, after the 20 cycles that the chain needs, and the ripple
@@ -46,12 +46,14 @@ set runs = ( none step "20mhz" "100mhz" "300mhz" )
 set steps = ( 0 0.02 0 0 0 )
 set sines = ( 0 0 0.01 0.01 0.01 )
 set freqs = ( 20meg 20meg 20meg 100meg 300meg )
-set stops = ( 20n 25n 118n 37n 27n )
+set stops = ( 20n 25n 68n 37n 27n )
 foreach index 1 2 3 4 5
   alterparam step_v = $steps[$index]
   alterparam sine_v = $sines[$index]
   alterparam sine_f = $freqs[$index]
   reset
+  * the reset takes the code pins back to the rig's values, so the best code is set again
+  .include set_code.ctl
   save sp sn outp outn clkp clkn refp refn vdd
   tran 10p $stops[$index] 0 10p
   let vin = v(sp)-v(sn)

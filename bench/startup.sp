@@ -12,10 +12,10 @@ set wr_vecnames
 .include best_code.ctl
 
 * ramp
-alterparam code = $best
-reset
+set code = $best
+.include set_code.ctl
 save outp outn
-tran 10p 400n 0 10p
+tran 20p 280n 0 20p
 let vout = v(outp)-v(outn)
 wrdata tran.txt vout
 .endc

@@ -9,8 +9,7 @@ set wr_singlescale
 set wr_vecnames
 
 foreach code 0 15
-  alterparam code = $code
-  reset
+  .include set_code.ctl
   save outp outn
   tran 10p 300n 0 10p
   let vout = v(outp)-v(outn)

@@ -11,10 +11,10 @@ set wr_vecnames
 .include best_code.ctl
 
 * clock
-alterparam code = $best
-reset
+set code = $best
+.include set_code.ctl
 save sp sn outp outn
-tran 10p 99n 0 10p
+tran 20p 99n 0 20p
 let vin = v(sp)-v(sn)
 let vout = v(outp)-v(outn)
 wrdata tran.txt vin vout

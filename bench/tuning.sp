@@ -11,8 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
+  .include set_code.ctl
   save outp outn
   ac dec 100 0.2e9 8e9
   let gdb = db(v(outp)-v(outn))

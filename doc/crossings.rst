@@ -1,280 +1,636 @@
 Crossing runs
 =============
 
-This document is written by ``make crossings``. The run of 2026-12-24 took 28 minutes.
+The shortest bench of each block was run once at the crossings of the specification's
+ranges, by ``make crossings`` on 2026-12-24.
+The tuned stage is the extracted layout, the other blocks are schematics. Each line is
+the verdict that ``signoff sim`` printed for one row at that crossing.
 
-Each block's shortest bench was run once at the crossings that the specification's
-ranges allow and the locked corners leave out: slow and cold, fast and hot at low
-supply, and passives against transistors, that is slow transistors with best-case
-passives and fast transistors with worst-case passives, each at both supply ends and
-both temperature ends. The slow and cold crossing is the locked corner ss_cold again,
-run so that the table is complete. Mismatch samples are left out.
+Crossings:
 
-The benches are tuning for the tuned stages and DAC, headroom and core_start for the
-bias block and swing for the CML buffer with the whole chain. Each row below is judged
-against the rows of the sign-off configuration that hold at every corner: tuning_low
-(fpeak_min_ghz at most 1.0 GHz), tuning_high (fpeak_max_ghz at least 1.5 GHz), gain
-(gain_best_db at least 12 dB), rejection (rejection_db at least 10 dB), swing
-(swing_min_mvpp at least 300 mVpp), function (cycles_missed at most 0 cycles), headroom
-(headroom_mv at least 50 mV), core_start (core_start_ns at most 1000 ns), centring
-(centring_pct at most 10 %), code_room (best_code from 2 to 13 code). The runs used
-kobclk_stage as extracted from the layout and the other cells as drawn in their
-schematics. The circuits, benches or sign-off files changed 5 times while the runs went
-on. The column Inputs numbers each state of them, 1 being the state at the start, and a
-run that spans a change shows both. A run that stopped with an error is listed as an
-error.
+- ``x_ss_cold``: ss, 1.08 V, -40 C, wcs passives (slow and cold)
+- ``x_ff_hot_low``: ff, 1.08 V, 105 C, bcs passives (fast and hot at low supply)
+- ``x_ss_bcs_low_cold``: ss, 1.08 V, -40 C, bcs passives
+- ``x_ss_bcs_low_hot``: ss, 1.08 V, 105 C, bcs passives
+- ``x_ss_bcs_high_cold``: ss, 1.32 V, -40 C, bcs passives
+- ``x_ss_bcs_high_hot``: ss, 1.32 V, 105 C, bcs passives
+- ``x_ff_wcs_low_cold``: ff, 1.08 V, -40 C, wcs passives
+- ``x_ff_wcs_low_hot``: ff, 1.08 V, 105 C, wcs passives
+- ``x_ff_wcs_high_cold``: ff, 1.32 V, -40 C, wcs passives
+- ``x_ff_wcs_high_hot``: ff, 1.32 V, 105 C, wcs passives
 
-Results
--------
+Blocks and benches:
+
+- ``tuning``: tuned stages and DAC
+- ``headroom``: bias block and stack
+- ``core_start``: bias block
+- ``swing``: CML buffer with the whole chain
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Process, supply, temperature, passives
      - Bench
-     - Figures
-     - Verdict
-     - Inputs
+     - Row and figure
    * - x_ss_cold
-     - ss, 1.08 V, -40 C, wcs passives
      - tuning
-     - fpeak_min_ghz = 0.4522, fpeak_max_ghz = 1.7396, gain_best_db = 11.239, rejection_db = 22.534, centring_pct = 4.1844, best_code = 6
-     - missed: gain (at least 12 dB)
-     - 5
+     - tuning_low met: 0.4075 GHz (at most 1) at x_ss_cold temp=-40.0 vdd=1.08
    * - x_ss_cold
-     - ss, 1.08 V, -40 C, wcs passives
-     - headroom
-     - headroom_mv = 40.291
-     - missed: headroom (at least 50 mV)
-     - 5
+     - tuning
+     - tuning_high met: 1.5645 GHz (at least 1.5) at x_ss_cold temp=-40.0 vdd=1.08
    * - x_ss_cold
-     - ss, 1.08 V, -40 C, wcs passives
-     - core_start
-     - core_start_ns = 134.31
-     - met
-     - 6
+     - tuning
+     - gain met: 12.8056 dB (at least 12) at x_ss_cold temp=-40.0 vdd=1.08
    * - x_ss_cold
-     - ss, 1.08 V, -40 C, wcs passives
+     - tuning
+     - rejection met: 23.3836 dB (at least 10) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - tuning_low_stretch met: 0.4075 GHz (at most 0.9) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - tuning_high_stretch missed: 1.5645 GHz (at least 1.7) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - tuning_low_fast_hot met: 0.4075 GHz (at most 1) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - tuning_high_fast_hot met: 1.5645 GHz (at least 1.5) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - gain_fast_hot met: 12.8056 dB (at least 12) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - centring met: 7.9756 % (at most 10) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - code_room met: 7 code (at least 2, at most 13) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - centring_fast_hot met: 7.9756 % (at most 10) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - tuning
+     - code_room_fast_hot met: 7 code (at least 2, at most 13) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - headroom
+     - headroom met: 52.3501 mV (at least 50) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - headroom
+     - headroom_fast_hot met: 52.3501 mV (at least 50) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - core_start
+     - core_start met: 135.758 ns (at most 1000) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
      - swing
-     - swing_min_mvpp = 294.25, cycles_missed = 0
-     - missed: swing (at least 300 mVpp)
-     - 1 to 2
+     - swing met: 333.8155 mVpp (at least 300) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - swing
+     - function met: 0 cycles (at most 0) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - swing
+     - swing_fast_hot met: 333.8155 mVpp (at least 300) at x_ss_cold temp=-40.0 vdd=1.08
+   * - x_ss_cold
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ss_cold temp=-40.0 vdd=1.08
    * - x_ff_hot_low
-     - ff, 1.08 V, 105 C, bcs passives
      - tuning
-     - fpeak_min_ghz = 0.6906, fpeak_max_ghz = 2.3316, gain_best_db = 10.82, rejection_db = 15.934, centring_pct = 7.401, best_code = 2
-     - missed: gain (at least 12 dB)
-     - 5
+     - tuning_low met: 0.6358 GHz (at most 1) at x_ff_hot_low temp=105.0 vdd=1.08
    * - x_ff_hot_low
-     - ff, 1.08 V, 105 C, bcs passives
-     - headroom
-     - headroom_mv = 63.427
-     - met
-     - 5
+     - tuning
+     - tuning_high met: 2.143 GHz (at least 1.5) at x_ff_hot_low temp=105.0 vdd=1.08
    * - x_ff_hot_low
-     - ff, 1.08 V, 105 C, bcs passives
-     - core_start
-     - core_start_ns = 62.815
-     - met
-     - 6
+     - tuning
+     - gain met: 12.2705 dB (at least 12) at x_ff_hot_low temp=105.0 vdd=1.08
    * - x_ff_hot_low
-     - ff, 1.08 V, 105 C, bcs passives
+     - tuning
+     - rejection met: 16.3666 dB (at least 10) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - tuning_low_stretch met: 0.6358 GHz (at most 0.9) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - tuning_high_stretch met: 2.143 GHz (at least 1.7) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - tuning_low_fast_hot met: 0.6358 GHz (at most 1) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - tuning_high_fast_hot met: 2.143 GHz (at least 1.5) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - gain_fast_hot met: 12.2705 dB (at least 12) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - centring met: 3.1319 % (at most 10) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - code_room met: 3 code (at least 2, at most 13) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - centring_fast_hot met: 3.1319 % (at most 10) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - tuning
+     - code_room_fast_hot met: 3 code (at least 2, at most 13) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - headroom
+     - headroom met: 52.5343 mV (at least 50) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - headroom
+     - headroom_fast_hot met: 52.5343 mV (at least 50) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - core_start
+     - core_start met: 63.5589 ns (at most 1000) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
      - swing
-     - swing_min_mvpp = 370.83, cycles_missed = 0
-     - met
-     - 1 to 2
+     - swing met: 436.984 mVpp (at least 300) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - swing
+     - function met: 0 cycles (at most 0) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - swing
+     - swing_fast_hot met: 436.984 mVpp (at least 300) at x_ff_hot_low temp=105.0 vdd=1.08
+   * - x_ff_hot_low
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ff_hot_low temp=105.0 vdd=1.08
    * - x_ss_bcs_low_cold
-     - ss, 1.08 V, -40 C, bcs passives
      - tuning
-     - fpeak_min_ghz = 0.5182, fpeak_max_ghz = 1.9448, gain_best_db = 10.209, rejection_db = 19.857, centring_pct = 7.6085, best_code = 4
-     - missed: gain (at least 12 dB)
-     - 5
+     - tuning_low met: 0.4764 GHz (at most 1) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
    * - x_ss_bcs_low_cold
-     - ss, 1.08 V, -40 C, bcs passives
-     - headroom
-     - headroom_mv = 52.009
-     - met
-     - 5 to 6
+     - tuning
+     - tuning_high met: 1.7862 GHz (at least 1.5) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
    * - x_ss_bcs_low_cold
-     - ss, 1.08 V, -40 C, bcs passives
-     - core_start
-     - core_start_ns = 134.87
-     - met
-     - 6
+     - tuning
+     - gain missed: 11.9791 dB (at least 12) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
    * - x_ss_bcs_low_cold
-     - ss, 1.08 V, -40 C, bcs passives
+     - tuning
+     - rejection met: 20.7148 dB (at least 10) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - tuning_low_stretch met: 0.4764 GHz (at most 0.9) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - tuning_high_stretch met: 1.7862 GHz (at least 1.7) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - tuning_low_fast_hot met: 0.4764 GHz (at most 1) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - tuning_high_fast_hot met: 1.7862 GHz (at least 1.5) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - gain_fast_hot missed: 11.9791 dB (at least 12) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - centring met: 7.1799 % (at most 10) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - code_room met: 5 code (at least 2, at most 13) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - centring_fast_hot met: 7.1799 % (at most 10) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - tuning
+     - code_room_fast_hot met: 5 code (at least 2, at most 13) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - headroom
+     - headroom met: 59.2397 mV (at least 50) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - headroom
+     - headroom_fast_hot met: 59.2397 mV (at least 50) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - core_start
+     - core_start met: 136.223 ns (at most 1000) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
      - swing
-     - swing_min_mvpp = 282.61, cycles_missed = 0
-     - missed: swing (at least 300 mVpp)
-     - 1 to 2
+     - swing met: 328.9507 mVpp (at least 300) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - swing
+     - function met: 0 cycles (at most 0) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - swing
+     - swing_fast_hot met: 328.9507 mVpp (at least 300) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ss_bcs_low_cold
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ss_bcs_low_cold temp=-40.0 vdd=1.08
    * - x_ss_bcs_low_hot
-     - ss, 1.08 V, 105 C, bcs passives
      - tuning
-     - fpeak_min_ghz = 0.5661, fpeak_max_ghz = 1.9911, gain_best_db = 10.695, rejection_db = 17.052, centring_pct = 3.3841, best_code = 4
-     - missed: gain (at least 12 dB)
-     - 5
+     - tuning_low met: 0.5226 GHz (at most 1) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
    * - x_ss_bcs_low_hot
-     - ss, 1.08 V, 105 C, bcs passives
-     - headroom
-     - headroom_mv = 20.845
-     - missed: headroom (at least 50 mV)
-     - 5 to 6
+     - tuning
+     - tuning_high met: 1.8358 GHz (at least 1.5) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
    * - x_ss_bcs_low_hot
-     - ss, 1.08 V, 105 C, bcs passives
-     - core_start
-     - core_start_ns = 113.64
-     - met
-     - 6
+     - tuning
+     - gain met: 12.1226 dB (at least 12) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
    * - x_ss_bcs_low_hot
-     - ss, 1.08 V, 105 C, bcs passives
+     - tuning
+     - rejection met: 17.8349 dB (at least 10) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - tuning_low_stretch met: 0.5226 GHz (at most 0.9) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - tuning_high_stretch met: 1.8358 GHz (at least 1.7) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - tuning_low_fast_hot met: 0.5226 GHz (at most 1) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - tuning_high_fast_hot met: 1.8358 GHz (at least 1.5) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - gain_fast_hot met: 12.1226 dB (at least 12) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - centring missed: 10.602 % (at most 10) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - code_room met: 4 code (at least 2, at most 13) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - centring_fast_hot missed: 10.602 % (at most 10) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - tuning
+     - code_room_fast_hot met: 4 code (at least 2, at most 13) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - headroom
+     - headroom missed: 37.3187 mV (at least 50) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - headroom
+     - headroom_fast_hot missed: 37.3187 mV (at least 50) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - core_start
+     - core_start met: 114.598 ns (at most 1000) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
      - swing
-     - swing_min_mvpp = 361.51, cycles_missed = 0
-     - met
-     - 2 to 3
+     - swing met: 409.0149 mVpp (at least 300) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - swing
+     - function met: 0 cycles (at most 0) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - swing
+     - swing_fast_hot met: 409.0149 mVpp (at least 300) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
+   * - x_ss_bcs_low_hot
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ss_bcs_low_hot temp=105.0 vdd=1.08
    * - x_ss_bcs_high_cold
-     - ss, 1.32 V, -40 C, bcs passives
      - tuning
-     - fpeak_min_ghz = 0.6643, fpeak_max_ghz = 2.3418, gain_best_db = 12.44, rejection_db = 19.543, centring_pct = 7.7847, best_code = 2
-     - met
-     - 5
+     - tuning_low met: 0.6105 GHz (at most 1) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
    * - x_ss_bcs_high_cold
-     - ss, 1.32 V, -40 C, bcs passives
-     - headroom
-     - headroom_mv = 95.77
-     - met
-     - 6
+     - tuning
+     - tuning_high met: 2.1434 GHz (at least 1.5) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
    * - x_ss_bcs_high_cold
-     - ss, 1.32 V, -40 C, bcs passives
-     - core_start
-     - core_start_ns = 127.44
-     - met
-     - 6
+     - tuning
+     - gain met: 14.3238 dB (at least 12) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
    * - x_ss_bcs_high_cold
-     - ss, 1.32 V, -40 C, bcs passives
+     - tuning
+     - rejection met: 20.3598 dB (at least 10) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - tuning_low_stretch met: 0.6105 GHz (at most 0.9) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - tuning_high_stretch met: 2.1434 GHz (at least 1.7) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - tuning_low_fast_hot met: 0.6105 GHz (at most 1) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - tuning_high_fast_hot met: 2.1434 GHz (at least 1.5) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - gain_fast_hot met: 14.3238 dB (at least 12) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - centring met: 3.0977 % (at most 10) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - code_room met: 3 code (at least 2, at most 13) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - centring_fast_hot met: 3.0977 % (at most 10) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - tuning
+     - code_room_fast_hot met: 3 code (at least 2, at most 13) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - headroom
+     - headroom met: 90.9242 mV (at least 50) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - headroom
+     - headroom_fast_hot met: 90.9242 mV (at least 50) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - core_start
+     - core_start met: 128.712 ns (at most 1000) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
      - swing
-     - swing_min_mvpp = 348.68, cycles_missed = 0
-     - met
-     - 2 to 3
+     - swing met: 414.6091 mVpp (at least 300) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - swing
+     - function met: 0 cycles (at most 0) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - swing
+     - swing_fast_hot met: 414.6091 mVpp (at least 300) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ss_bcs_high_cold
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ss_bcs_high_cold temp=-40.0 vdd=1.32
    * - x_ss_bcs_high_hot
-     - ss, 1.32 V, 105 C, bcs passives
      - tuning
-     - fpeak_min_ghz = 0.7036, fpeak_max_ghz = 2.3441, gain_best_db = 12.712, rejection_db = 16.948, centring_pct = 5.2706, best_code = 2
-     - met
-     - 5
+     - tuning_low met: 0.6483 GHz (at most 1) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
    * - x_ss_bcs_high_hot
-     - ss, 1.32 V, 105 C, bcs passives
-     - headroom
-     - headroom_mv = 88.061
-     - met
-     - 6
+     - tuning
+     - tuning_high met: 2.1547 GHz (at least 1.5) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
    * - x_ss_bcs_high_hot
-     - ss, 1.32 V, 105 C, bcs passives
-     - core_start
-     - core_start_ns = 108.23
-     - met
-     - 6
+     - tuning
+     - gain met: 14.1694 dB (at least 12) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
    * - x_ss_bcs_high_hot
-     - ss, 1.32 V, 105 C, bcs passives
-     - swing
-     - swing_min_mvpp = 437.52, cycles_missed = 0
-     - met
-     - 2 to 3
-   * - x_ff_wcs_low_cold
-     - ff, 1.08 V, -40 C, wcs passives
      - tuning
-     - fpeak_min_ghz = 0.5464, fpeak_max_ghz = 2.0083, gain_best_db = 11.835, rejection_db = 21.135, centring_pct = 3.36, best_code = 4
-     - missed: gain (at least 12 dB)
-     - 5
-   * - x_ff_wcs_low_cold
-     - ff, 1.08 V, -40 C, wcs passives
-     - headroom
-     - headroom_mv = 89.796
-     - met
-     - 6
-   * - x_ff_wcs_low_cold
-     - ff, 1.08 V, -40 C, wcs passives
-     - core_start
-     - core_start_ns = 107.66
-     - met
-     - 6
-   * - x_ff_wcs_low_cold
-     - ff, 1.08 V, -40 C, wcs passives
-     - swing
-     - swing_min_mvpp = 324.2, cycles_missed = 0
-     - met
-     - 3 to 4
-   * - x_ff_wcs_low_hot
-     - ff, 1.08 V, 105 C, wcs passives
+     - rejection met: 17.411 dB (at least 10) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - tuning
-     - fpeak_min_ghz = 0.6117, fpeak_max_ghz = 2.1031, gain_best_db = 11.758, rejection_db = 18.367, centring_pct = 6.0051, best_code = 3
-     - missed: gain (at least 12 dB)
-     - 5
-   * - x_ff_wcs_low_hot
-     - ff, 1.08 V, 105 C, wcs passives
-     - headroom
-     - headroom_mv = 50.46
-     - met
-     - 6
-   * - x_ff_wcs_low_hot
-     - ff, 1.08 V, 105 C, wcs passives
-     - core_start
-     - core_start_ns = 63.592
-     - met
-     - 6
-   * - x_ff_wcs_low_hot
-     - ff, 1.08 V, 105 C, wcs passives
-     - swing
-     - swing_min_mvpp = 355.38, cycles_missed = 0
-     - met
-     - 3 to 5
-   * - x_ff_wcs_high_cold
-     - ff, 1.32 V, -40 C, wcs passives
+     - tuning_low_stretch met: 0.6483 GHz (at most 0.9) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - tuning
-     - fpeak_min_ghz = 0.6727, fpeak_max_ghz = 2.3492, gain_best_db = 13.632, rejection_db = 21.088, centring_pct = 7.1436, best_code = 2
-     - met
-     - 5
-   * - x_ff_wcs_high_cold
-     - ff, 1.32 V, -40 C, wcs passives
-     - headroom
-     - headroom_mv = 91.15
-     - met
-     - 6
-   * - x_ff_wcs_high_cold
-     - ff, 1.32 V, -40 C, wcs passives
-     - core_start
-     - core_start_ns = 102.29
-     - met
-     - 6
-   * - x_ff_wcs_high_cold
-     - ff, 1.32 V, -40 C, wcs passives
-     - swing
-     - swing_min_mvpp = 387.53, cycles_missed = 0
-     - met
-     - 3 to 5
-   * - x_ff_wcs_high_hot
-     - ff, 1.32 V, 105 C, wcs passives
+     - tuning_high_stretch met: 2.1547 GHz (at least 1.7) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - tuning
-     - fpeak_min_ghz = 0.7344, fpeak_max_ghz = 2.4139, gain_best_db = 13.502, rejection_db = 18.189, centring_pct = 1.6037, best_code = 2
-     - met
-     - 5
-   * - x_ff_wcs_high_hot
-     - ff, 1.32 V, 105 C, wcs passives
+     - tuning_low_fast_hot met: 0.6483 GHz (at most 1) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - tuning_high_fast_hot met: 2.1547 GHz (at least 1.5) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - gain_fast_hot met: 14.1694 dB (at least 12) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - centring met: 0.9554 % (at most 10) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - code_room met: 3 code (at least 2, at most 13) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - centring_fast_hot met: 0.9554 % (at most 10) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - tuning
+     - code_room_fast_hot met: 3 code (at least 2, at most 13) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - headroom
-     - headroom_mv = 11.792
-     - missed: headroom (at least 50 mV)
-     - 6
-   * - x_ff_wcs_high_hot
-     - ff, 1.32 V, 105 C, wcs passives
+     - headroom met: 78.659 mV (at least 50) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - headroom
+     - headroom_fast_hot met: 78.659 mV (at least 50) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - core_start
-     - core_start_ns = 57.986
-     - met
-     - 6
-   * - x_ff_wcs_high_hot
-     - ff, 1.32 V, 105 C, wcs passives
+     - core_start met: 109.173 ns (at most 1000) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
      - swing
-     - swing_min_mvpp = 423.93, cycles_missed = 0
-     - met
-     - 4 to 6
+     - swing met: 517.6217 mVpp (at least 300) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - swing
+     - function met: 0 cycles (at most 0) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - swing
+     - swing_fast_hot met: 517.6217 mVpp (at least 300) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ss_bcs_high_hot
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ss_bcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_low met: 0.4924 GHz (at most 1) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_high met: 1.803 GHz (at least 1.5) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - gain met: 13.4992 dB (at least 12) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - rejection met: 21.9818 dB (at least 10) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_low_stretch met: 0.4924 GHz (at most 0.9) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_high_stretch met: 1.803 GHz (at least 1.7) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_low_fast_hot met: 0.4924 GHz (at most 1) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - tuning_high_fast_hot met: 1.803 GHz (at least 1.5) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - gain_fast_hot met: 13.4992 dB (at least 12) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - centring met: 5.2927 % (at most 10) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - code_room met: 5 code (at least 2, at most 13) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - centring_fast_hot met: 5.2927 % (at most 10) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - tuning
+     - code_room_fast_hot met: 5 code (at least 2, at most 13) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - headroom
+     - headroom met: 85.3536 mV (at least 50) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - headroom
+     - headroom_fast_hot met: 85.3536 mV (at least 50) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - core_start
+     - core_start met: 108.689 ns (at most 1000) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - swing
+     - swing met: 391.527 mVpp (at least 300) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - swing
+     - function met: 0 cycles (at most 0) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - swing
+     - swing_fast_hot met: 391.527 mVpp (at least 300) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_cold
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ff_wcs_low_cold temp=-40.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_low met: 0.5517 GHz (at most 1) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_high met: 1.8925 GHz (at least 1.5) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - gain met: 13.29 dB (at least 12) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - rejection met: 19.0351 dB (at least 10) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_low_stretch met: 0.5517 GHz (at most 0.9) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_high_stretch met: 1.8925 GHz (at least 1.7) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_low_fast_hot met: 0.5517 GHz (at most 1) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - tuning_high_fast_hot met: 1.8925 GHz (at least 1.5) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - gain_fast_hot met: 13.29 dB (at least 12) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - centring met: 6.4731 % (at most 10) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - code_room met: 4 code (at least 2, at most 13) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - centring_fast_hot met: 6.4731 % (at most 10) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - tuning
+     - code_room_fast_hot met: 4 code (at least 2, at most 13) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - headroom
+     - headroom met: 53.4833 mV (at least 50) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - headroom
+     - headroom_fast_hot met: 53.4833 mV (at least 50) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - core_start
+     - core_start met: 64.4722 ns (at most 1000) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - swing
+     - swing met: 456.5941 mVpp (at least 300) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - swing
+     - function met: 0 cycles (at most 0) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - swing
+     - swing_fast_hot met: 456.5941 mVpp (at least 300) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_low_hot
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ff_wcs_low_hot temp=105.0 vdd=1.08
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_low met: 0.6057 GHz (at most 1) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_high met: 2.1028 GHz (at least 1.5) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - gain met: 15.4401 dB (at least 12) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - rejection met: 21.9131 dB (at least 10) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_low_stretch met: 0.6057 GHz (at most 0.9) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_high_stretch met: 2.1028 GHz (at least 1.7) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_low_fast_hot met: 0.6057 GHz (at most 1) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - tuning_high_fast_hot met: 2.1028 GHz (at least 1.5) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - gain_fast_hot met: 15.4401 dB (at least 12) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - centring met: 4.6995 % (at most 10) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - code_room met: 3 code (at least 2, at most 13) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - centring_fast_hot met: 4.6995 % (at most 10) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - tuning
+     - code_room_fast_hot met: 3 code (at least 2, at most 13) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - headroom
+     - headroom met: 93.4252 mV (at least 50) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - headroom
+     - headroom_fast_hot met: 93.4252 mV (at least 50) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - core_start
+     - core_start met: 103.262 ns (at most 1000) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - swing
+     - swing met: 469.6253 mVpp (at least 300) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - swing
+     - function met: 0 cycles (at most 0) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - swing
+     - swing_fast_hot met: 469.6253 mVpp (at least 300) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_cold
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ff_wcs_high_cold temp=-40.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_low met: 0.661 GHz (at most 1) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_high met: 2.167 GHz (at least 1.5) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - gain met: 15.1768 dB (at least 12) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - rejection met: 19.2473 dB (at least 10) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_low_stretch met: 0.661 GHz (at most 0.9) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_high_stretch met: 2.167 GHz (at least 1.7) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_low_fast_hot met: 0.661 GHz (at most 1) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - tuning_high_fast_hot met: 2.167 GHz (at least 1.5) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - gain_fast_hot met: 15.1768 dB (at least 12) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - centring missed: 11.2429 % (at most 10) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - code_room met: 2 code (at least 2, at most 13) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - centring_fast_hot missed: 11.2429 % (at most 10) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - tuning
+     - code_room_fast_hot met: 2 code (at least 2, at most 13) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - headroom
+     - headroom missed: 14.1477 mV (at least 50) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - headroom
+     - headroom_fast_hot missed: 14.1477 mV (at least 50) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - core_start
+     - core_start met: 58.6404 ns (at most 1000) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - swing
+     - swing met: 554.2765 mVpp (at least 300) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - swing
+     - function met: 0 cycles (at most 0) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - swing
+     - swing_fast_hot met: 554.2765 mVpp (at least 300) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
+   * - x_ff_wcs_high_hot
+     - swing
+     - function_fast_hot met: 0 cycles (at most 0) at x_ff_wcs_high_hot temp=105.0 vdd=1.32
 
-Of 40 runs, 29 met every row, 11 missed at least one and 0 ended in an error.
+11 rows missed or runs failed.

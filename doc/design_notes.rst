@@ -229,3 +229,86 @@ rebuild when the schematic is older. One round of headroom runs therefore used a
 replica (16 um, 2.75 kOhm) that the schematic did not have, and the clean-clone run
 showed 38 mV at ss_cold. The schematic now carries those values. Trial netlists are
 rebuilt with ``make -B netlists``.
+
+Seventy minutes of CI on the extracted stage
+--------------------------------------------
+
+The first clean-clone run with every row on the extracted stage took 72 minutes, 4246 s
+of it in the spec check. Magic writes one device for every finger, so each stage came to
+169 transistors against 19 in the schematic, and most benches hold three stages (four in
+ripple). On top of that every code change in a bench was an ``alterparam`` and a
+``reset``, and a reset rebuilds every device: the 16-code search took 58 s of a 213 s
+duty run at tt. Three changes brought it down:
+
+* the code pins are altered in place (bench/set_code.ctl), with no reset;
+* ``make extract`` writes our own extraction of the drawn stage, with the fingers that
+  share every terminal, width and length written as one finger with m, and the repeater's
+  configuration simulates that netlist (the stage's own configuration keeps signoff's);
+* transients that judge amplitude or duty run with a 20 ps step, and the duty, noise and
+  ripple windows are as long as their measures need (12 cycles, 12 cycles, one period of
+  the 20 MHz sine).
+
+The tuning bench at tt went from 64 s to about 4 s a run and gives the same figures to
+the fourth digit (fpeak_min 0.5636 GHz, gain 13.987 dB in both). These times were taken
+with 8 to 13 benches side by side on the 8 cores, so they are approximate.
+
+Fingers as ng against fingers drawn apart
+-----------------------------------------
+
+A first merge wrote each group as one device with ng fingers and the summed diffusion.
+The chain then peaked 18 % higher than the per-finger netlist. For the pair's 40 um in
+2 um fingers at 0.6 V and tt, the kit's PSP gives the ng form 33.7 fF of gate capacitance
+and 15.6 fF at the drain, and the same fingers apart 48.9 and 23.5 fF. One finger with
+m gives exactly the per-finger figures, so that is what the extraction writes. Note that
+the schematic uses the ng form, which is why its peaks sit above the extracted ones
+(fpeak_min 0.595 against 0.564 GHz and gain 15.5 against 14.0 dB at tt).
+
+Merging the extracted fingers
+-----------------------------
+
+Three more faults were met on the way, each found by a bench that disagreed with the
+per-finger netlist:
+
+* Magic's own ``ext2spice merge`` and a hierarchical extraction both put the diffusion of
+  a whole net on one finger (62 um2 of drain on one I2 sink and none on its twin), and
+  the kit's model recomputes the areas of any device with as = 0. The stage is flattened
+  before extraction, and the mean areas of the group's fingers are written.
+* Three metal pieces that only capacitors touch had no DC path. The operating point of
+  slow_ramp then settled with the core off and the ramp error read -1.1e8 %. Such pieces
+  get 1e15 Ohm to vss.
+* Inner nets had Magic's generated names, so the headroom bench's copies of G, tail and
+  xs hung on new floating nodes and no operating point was found. The layout now labels
+  gp, gn, gap, gan, tail and xs on their metal.
+
+Note that the merged form is not the same under mismatch. The kit divides its threshold
+and mobility terms by the root of m, as averaging over the fingers would, but it draws
+the width and length offsets once for the whole group. Those two terms are therefore
+larger than for fingers drawn apart (as large as in the schematic for the length), and
+the rows with samples (duty, monotonic and the two headroom_mismatch rows) see them so.
+
+The code search's save list
+---------------------------
+
+Without the reset, the ``save outp outn`` of the code search stays in force, and the
+noise analysis that follows it had nothing to keep ("no data saved"). The noise deck
+saves all before its analyses.
+
+Best code below 1.25 GHz when fast, hot and at high supply
+----------------------------------------------------------
+
+The first complete run missed centring_fast_hot (15.0 %) and code_room_fast_hot (code 1)
+at ff, 105 C, 1.32 V on the extracted stage. The best code is the one of highest gain at
+1.25 GHz, and the peak gain falls by about 0.5 dB a code there. With a Q of 1.2 to 1.4
+the resonance is too broad to outweigh that fall, so the gain at 1.25 GHz is highest for
+a code whose peak lies some 7 % below it. The DAC step at that current is large (12.4 to
+16.8 uA between codes 2 and 3, 12 % of peak frequency), so the chosen code lands 7 % plus
+or minus 6 % low. At tt, 105 C, 1.32 V the extracted stage gives codes 2 and 3 within
+0.02 dB of each other, with peaks at 1.10 and 1.24 GHz.
+
+Three attempts on the schematic at tt, 105 C, 1.32 V, each read with the tuning bench,
+moved nothing: a cross tail of 28 um (about a third more negative conductance) gave
+7.44 % against 7.48 % before, 35 um gave 7.40 %, and a shunt of 2.6 kOhm or 2.0 kOhm with
+a 35 um or 42 um cross tail gave 7.31 % and 7.23 %. The best code stayed at 2 in each.
+More compensation raises the gain of every code alike. Closing the row needs either
+finer steps at low I2, which a binary 4-bit DAC cannot give while code 15 still reaches
+1.5 GHz at ss_cold, or a peak gain that does not fall with code. Both rows stay open.

@@ -83,6 +83,12 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Inner net named on its metal, so that benches find it in the extracted stage
+proc label_net {name layer x y} {
+    area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+}
+
 # Generated cells, one per parameter set
 array set generated {}
 proc generate {kind args} {
@@ -638,6 +644,14 @@ label_port outp m3 -$x_end $x_bus_y1 [expr {-$x_end + 1}] $x_bus_y2
 label_port outn m3 [expr {$x_end - 1}] $x_bus_y1 $x_end $x_bus_y2
 label_port inp m6 [expr {-$coupling_x - 1}] [expr {$coupling_y - 1}] [expr {-$coupling_x + 1}] [expr {$coupling_y + 1}]
 label_port inn m6 [expr {$coupling_x - 1}] [expr {$coupling_y - 1}] [expr {$coupling_x + 1}] [expr {$coupling_y + 1}]
+
+# Inner nets
+label_net tail m3 0 [expr {($tail_bus_y1 + $tail_bus_y2) / 2}]
+label_net xs m3 0 [expr {($xs_bus_y1 + $xs_bus_y2) / 2}]
+label_net gp m1 0 $gp_y
+label_net gn m1 0 $gn_y
+label_net gap m2 -$M2_x [expr {($G_y1 + $G_y2) / 2}]
+label_net gan m2 $M2_x [expr {($G_y1 + $G_y2) / 2}]
 
 select top cell
 puts "kobclk_stage: [box width] x [box height] um"

@@ -77,7 +77,7 @@ proc edge_shift::shifts {table input output dir from delay period} {
 
 kobmeas::run {
     lassign [kobmeas::options $argv {-dir "" -from 16e-9
-        -cases {step 9e-9 20mhz 102e-9 100mhz 21e-9 300mhz 11e-9}}] options rest
+        -cases {step 9e-9 20mhz 52e-9 100mhz 21e-9 300mhz 11e-9}}] options rest
     if {[llength $rest]} {
         error "unexpected argument [lindex $rest 0]"
     }

@@ -69,21 +69,18 @@ The crossing runs outside CI are in doc/crossings.rst.
 
 The stage is drawn in Magic by layout/kobclk_stage.tcl with the kit's device generators:
 the pair in common-centroid with dummies, the two inductor halves mirrored about the
-centre line, Rsh on that line and the tail below the pair (75 x 43 um).
+centre line, Rsh on that line and the tail below the pair (86 x 43 um).
 
 ![kobclk_stage layout](doc/kobclk_stage_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/kobclk.toml` in a clean clone of
-revision b7d7c85 with the tuned stages extracted from the layout, stopped after the
-benches listed (the ripple, start-up-code and mismatch runs had not finished). After that
-run the vb replica went from 12 to 16 um and its drop resistor from 2.8 to 2.75 kOhm,
-which moved the headroom rows; their figures, and those of monotonic and startup_codes, are from `signoff
-sim signoff/kobclk.toml` runs of the headroom, tuning and startup_codes benches on the revision that
-carries that change. Corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). CI's run of each
-revision is the figure of record, and what is not met stands in signoff/pending.
+The figures below come from one complete `signoff run signoff/kobclk.toml` (621 s of
+benches on 8 cores) on the revision that brought the merged extraction, with the tuned
+stages extracted from the layout by `make extract` and the other blocks as schematics.
+Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C); the fast-hot rows run at ff, 105 C. CI's run of each revision
+is the figure of record, and what is not met stands in signoff/pending.
 
 | Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
@@ -93,25 +90,28 @@ revision is the figure of record, and what is not met stands in signoff/pending.
 | rejection | at least 10 dB | 19.8 | 19.2 | ff_cold | extracted |
 | centring | at most 10 % | 2.5 | 9.0 | ss_hot | extracted |
 | code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
-| swing | at least 300 mVpp | 457 | 333 | ss_cold | extracted |
+| centring_fast_hot | at most 10 % | | 15.0 | ff, 105 C, 1.32 V | extracted, missed |
+| code_room_fast_hot | codes 2 to 13 | | 1 | ff, 105 C, 1.32 V | extracted, missed |
+| swing | at least 300 mVpp | 457 | 334 | ss_cold | extracted |
+| swing_fast_hot | at least 300 mVpp | | 437 | ff, 105 C, 1.08 V | extracted |
 | function | 0 missed cycles | 0 | 0 | every corner | extracted |
 | function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
-| duty (30 samples) | 47 to 53 % | | 49.16 to 50.56 | tt | extracted |
-| noise (estimate from .noise) | at most -132 dBc/Hz | -133.4 | -132.3 | ss_cold | extracted |
-| ringing_differential | at most 1 mV | 0.17 | 0.32 | ss_cold, code 0 | extracted |
+| duty (30 samples) | 47 to 53 % | | 49.24 to 50.52 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -133.5 | -132.2 | ss_cold | extracted |
+| ringing_differential | at most 1 mV | 0.18 | 0.33 | ss_cold | extracted |
 | ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
-| startup | at most 200 ns | 43.8 | 113.4 | ss_cold | extracted |
+| startup | at most 200 ns | 43.8 | 111.8 | ss_cold | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | 104.6 | 183.1 | ss_cold | extracted |
+| startup_codes_fast_hot | at most 200 ns | | 68.6 | ff, 105 C | extracted |
 | supply (code 8) | at most 3.6 mA | 3.33 | | tt only | extracted |
-| headroom | at least 50 mV | | 52.4 | ss_cold | extracted |
+| headroom | at least 50 mV | 100.2 | 52.4 | ss_cold | extracted |
 | headroom_fast_hot | at least 50 mV | | 52.5 | ff, 105 C, 1.08 V | extracted |
+| headroom_mismatch (30 samples) | at least 50 mV | | 17.2 | ss_cold | extracted, missed |
+| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 29.2 | ff, 105 C, 1.08 V | extracted, missed |
+| monotonic (30 samples) | rise above 0.1 % | | 2.50 | tt | extracted |
 | core_start | at most 1000 ns | 112 | 136 | ss_cold | extracted |
 | slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
-| swing_fast_hot | at least 300 mVpp | | 425 | ff, 105 C, 1.08 V | extracted |
-| startup_codes (codes 0 and 15) | at most 200 ns | | 183.1 | ss_cold, code 0 | extracted |
-| startup_codes_fast_hot | at most 200 ns | | 123.1 | ss, 105 C (stand-in run) | extracted |
-| monotonic (30 samples) | rise above 0.1 % | 2.55 | | tt | extracted |
-| headroom_mismatch (30 samples) | at least 50 mV | | 31.3 | ss_cold | extracted, missed |
-| supply_rejection | at most 0.5 | 2.35 | | tt | schematic, missed |
+| supply_rejection | at most 0.5 | 3.81 | 7.52 | ff_cold | extracted, missed |
 | model_agreement | at most 5 % | | | | model not built |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
@@ -130,10 +130,12 @@ Run the repeater at the typical corner and print its figures:
 
     make typical
 
-Draw the stage and write its GDS into build/layout, and its picture:
+Draw the stage and write its GDS into build/layout, its picture, and our own extraction
+with the fingers merged (build/extracted, which the repeater's benches simulate):
 
     make layout
     make layout-picture
+    make extract
 
 Run the shortest bench of each block at the crossings of the specification's ranges
 (outside CI, into doc/crossings.rst):
