@@ -12,3 +12,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "best_code = $best"
+
+* the search's save list must not limit the analyses that follow
+delete all

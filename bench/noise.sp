@@ -14,8 +14,6 @@ set wr_vecnames
 * small-signal gain and noise
 set code = $best
 .include set_code.ctl
-* the code search's save list would leave the noise analysis nothing to keep
-save all
 ac lin 1 1.25e9 1.25e9
 let gdb = db(v(outp)-v(outn))
 wrdata ac_best.txt gdb

@@ -1,19 +1,17 @@
 * kobclk bench rig: repeater, code pins, reference and the next stage as load
 * The deck brings the supply vdd and the source sp, sn.
 .include ../design/kobclk.spice
-.param code=8
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 
 * load supply, apart from the repeater's own
 vddl vddl 0 {vdd}
 
 * reference and code
 iref vdd iref 10u
-vd0 d0 0 {vdd*b0}
-vd1 d1 0 {vdd*b1}
-vd2 d2 0 {vdd*b2}
-vd3 d3 0 {vdd*b3}
+* mid code 8; benches set other codes with set_code.ctl
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 {vdd}
 
 * 100 Ohm differential source impedance
 rsp sp inp 50

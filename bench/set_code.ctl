@@ -1,7 +1,7 @@
 * Set the code pins to $code, included inside a .control block.
 * The four code sources are altered in place: a reset would rebuild every device
 * of the extracted stages, which takes longer than the analysis that follows.
-* The pins swing from 0 to the supply's settled value, as the rig's parameters set them.
+* The pins swing from 0 to the supply's settled value.
 let code_level = @vdd[dc]
 let code_bit = $code % 2
 alter vd0 dc = code_bit * code_level

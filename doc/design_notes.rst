@@ -290,8 +290,31 @@ The code search's save list
 ---------------------------
 
 Without the reset, the ``save outp outn`` of the code search stays in force, and the
-noise analysis that follows it had nothing to keep ("no data saved"). The noise deck
-saves all before its analyses.
+noise analysis that follows it had nothing to keep ("no data saved"). The search now
+ends with ``delete all``, which drops its save list.
+
+Missed rows read as failed runs
+-------------------------------
+
+The first ``make crossings`` on the merged extraction listed five runs as "child process
+exited abnormally". ``signoff sim`` exits non-zero when a row is missed, and the script
+took any non-zero exit for a failed run and dropped the verdicts. It now reads the
+verdicts first and reports an error only when a run prints none. Rerun, the table holds
+five missed cases instead (gain, centring and headroom at three crossings).
+
+A third attempt at supply ripple
+--------------------------------
+
+In a copy of the schematic at tt, C_G went to vdd, the I2 sinks got cascodes on a new
+bias vbn2c that follows the code, vb got a 20/2 um PMOS decoupling to vdd and vbn2 an
+80 um one. The ripple ratio fell from 3.22 to 0.957 (kobclk 0.256 ps/mV worst at
+300 MHz, the reference 0.26), which is still short of 0.5. With vbn2 and vtail made
+ideal in side decks it bottoms out near 0.7, because the bias core's current moves
+about 47 %/V with the supply, mostly through DIBL in MB. The same change left code 0 at
+ss_cold unsettled after 250 ns in startup_codes, and its first form, at the same
+operating point, cut headroom_fast_hot to 12.6 mV (the sink and its cascode share about
+52 mV there at code 15). It was therefore not taken into the design. A cascode on MB is
+the next step.
 
 Best code below 1.25 GHz when fast, hot and at high supply
 ----------------------------------------------------------

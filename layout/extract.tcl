@@ -67,10 +67,8 @@ proc merge_fingers {lines} {
             lassign [split $item =] name text
             dict set params [string tolower $name] [value $text]
         }
-        foreach name {w l ad as pd ps} {
-            if {![dict exists $params $name]} {
-                error "finger without $name: $line"
-            }
+        if {[lsort [dict keys $params]] ne {ad as l pd ps w}} {
+            error "a finger needs exactly w, l, ad, as, pd and ps: $line"
         }
         set ends [lsort [list $drain $source]]
         set key [list $model $gate $bulk [dict get $params w] [dict get $params l] {*}$ends]
