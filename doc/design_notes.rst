@@ -335,3 +335,36 @@ a 35 um or 42 um cross tail gave 7.31 % and 7.23 %. The best code stayed at 2 in
 More compensation raises the gain of every code alike. Closing the row needs either
 finer steps at low I2, which a binary 4-bit DAC cannot give while code 15 still reaches
 1.5 GHz at ss_cold, or a peak gain that does not fall with code. Both rows stay open.
+
+One drop for X at both supplies
+-------------------------------
+
+Under mismatch at ff, 105 C, 1.08 V every M1 of a sample moved together, by up to 23 mV,
+so the spread comes from the shared bias and not from the stages. In the worst sample
+the replica node xr sat 18 mV higher than nominal and ncore 6 mV lower. The drop that
+sets X is the core's current through MX and RX, and the constant-gm core turns the
+offset between MA and MB into a current error of a few percent, about 15 mV of drop.
+The same drop limits vb at ss_cold, in the other direction, which is why both
+headroom_mismatch rows miss.
+
+Three attempts, each a run of the headroom bench with 30 samples at both mismatch
+points and, for the first, a spec run at every corner, in a copy of the schematic:
+
+1. MA and MB at 1 um instead of 0.5 um (20 and 80 um wide, four times the area at the
+   same W/L), with RX from 10.4 to 14.5 um to bring the drop back. The spread fell from
+   9.6 to 5.8 mV at ff, 105 C, 1.08 V and from 12.3 to 6.6 mV at ss_cold, and the worst
+   samples read 39.3 mV (the CML tail at code 0) and 42.9 mV. The same run cut
+   headroom_fast_hot at 1.32 V to 26.0 mV (M2 at code 15, since the drop now grows with
+   the supply) and tuning_high at ss_cold to 1.452 GHz (3 % less core current), while
+   centring_fast_hot and code_room_fast_hot passed.
+2. The core at 2 um (40 and 160 um wide) and MX at 72/2 um. The spread fell to 5.5 and
+   4.7 mV, but the nominal margins fell to 56 and 55 mV, and the worst samples read
+   40.2 and 42.8 mV.
+3. RX swept from 12 to 16 um on the first core. At 14 um the worst samples read 37.9
+   and 35.5 mV, at 15 um 28.7 and 49.8 mV. No value holds both points, because M1 at
+   1.08 V, M2 at 1.32 V and the CML and cross-pair tails beneath X all hang on the one
+   drop.
+
+None was taken into the design. The drop must follow M1's VDS,sat and not the supply or
+the core's mismatch, for example from a replica of M1 at the saturation edge, which is
+an architecture change for a later revision.

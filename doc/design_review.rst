@@ -151,7 +151,9 @@ what covers each one now.
      - high
      - The replica is a quarter of M2 instead of an eighth, and the top I2 is lower.
      - Rows headroom_mismatch (30 samples, ss_cold) and headroom_mismatch_fast_hot (30
-       samples, ff, 105 C, 1.08 V).
+       samples, ff, 105 C, 1.08 V). Both still miss (17.2 and 29.2 mV) and stand in
+       signoff/pending with three attempts each. The spread comes from the core's current
+       error through the drop that sets X (design notes, One drop for X at both supplies).
    * - L4
      - The noise row had 1.9 dB of margin at ss_cold before any extracted capacitance.
      - medium
