@@ -45,7 +45,8 @@ xs2mxt xdut.xs2.xs xdut.vbn2 0 lone_nmos w=21u l=0.26u ng=3
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30
 xbmsr xdut.vb xdut.vbn2 0 lone_nmos w=4u l=0.26u ng=2
-xbmx xdut.xb.xr xdut.xb.ncore 0 lone_nmos w=36u l=1u ng=6
+xbmx xdut.xb.xm xdut.xb.ncore 0 lone_nmos w=39.15u l=1u ng=6
+xbmxc xdut.xb.xr xdut.xb.vncas xdut.xb.xm lone_nmos w=36u l=0.26u ng=6
 
 .control
 set num_threads=1
@@ -60,7 +61,7 @@ foreach code 0 8 15
       let worst = margin
     end
   end
-  foreach copy xs1msp xs1msn xs1mt xs1mxt xs2msp xs2msn xs2mt xs2mxt xcmt xbmsr xbmx
+  foreach copy xs1msp xs1msn xs1mt xs1mxt xs2msp xs2msn xs2mt xs2mxt xcmt xbmsr xbmx xbmxc
     let margin = abs(@n.{$copy}.xm.nsg13_lv_nmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_nmos[vdss])
     echo "margin $code $copy $&margin"
     if margin < worst

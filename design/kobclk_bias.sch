@@ -7,14 +7,14 @@ E {}
 T {kobclk_bias} -200 -580 0 0 0.5 0.5 {}
 C {ipin.sym} -200 -280 0 0 {name=p_iref lab=iref}
 C {ipin.sym} -200 -100 0 0 {name=p_vbn2 lab=vbn2}
-C {opin.sym} 2350 -400 0 0 {name=p_vtail lab=vtail}
-C {opin.sym} 2350 -360 0 0 {name=p_vtailc lab=vtailc}
-C {opin.sym} 2350 -320 0 0 {name=p_vcm1 lab=vcm1}
-C {opin.sym} 2350 -280 0 0 {name=p_vcm2 lab=vcm2}
-C {opin.sym} 2350 -240 0 0 {name=p_vcmc lab=vcmc}
-C {opin.sym} 2350 -200 0 0 {name=p_vb lab=vb}
-C {opin.sym} 2350 -160 0 0 {name=p_vbp lab=vbp}
-C {opin.sym} 2350 -120 0 0 {name=p_vbpc lab=vbpc}
+C {opin.sym} 2650 -400 0 0 {name=p_vtail lab=vtail}
+C {opin.sym} 2650 -360 0 0 {name=p_vtailc lab=vtailc}
+C {opin.sym} 2650 -320 0 0 {name=p_vcm1 lab=vcm1}
+C {opin.sym} 2650 -280 0 0 {name=p_vcm2 lab=vcm2}
+C {opin.sym} 2650 -240 0 0 {name=p_vcmc lab=vcmc}
+C {opin.sym} 2650 -200 0 0 {name=p_vb lab=vb}
+C {opin.sym} 2650 -160 0 0 {name=p_vbp lab=vbp}
+C {opin.sym} 2650 -120 0 0 {name=p_vbpc lab=vbpc}
 C {iopin.sym} -200 -440 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -200 -60 0 1 {name=p_vss lab=vss}
 
@@ -23,6 +23,7 @@ N 600 -440 820 -440 {lab=vdd}
 N 820 -440 1120 -440 {lab=vdd}
 N 1120 -440 1400 -440 {lab=vdd}
 N 1400 -440 1680 -440 {lab=vdd}
+N 1680 -440 2220 -440 {lab=vdd}
 
 T {reference input} -80 -490 0 0 0.3 0.3 {}
 N -200 -280 100 -280 {lab=iref}
@@ -234,6 +235,69 @@ C {lab_pin.sym} 1680 -140 0 0 {name=l_mcb_vss lab=vss}
 T {half of the core
 diode, 20 uA} 1695 -140 0 0 0.2 0.2 {}
 
+T {cascode bias from iref} 1900 -490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -360 0 0 {name=MPB
+model=sg13_lv_pmos
+spiceprefix=X
+w=4u
+l=1u
+ng=1
+m=1}
+N 2000 -360 2000 -390 {lab=vdd}
+N 2000 -390 2000 -440 {lab=vdd}
+N 1960 -360 1940 -360 {lab=vbr}
+N 1940 -360 1940 -310 {lab=vbr}
+N 1940 -310 2000 -310 {lab=vbr}
+C {lab_pin.sym} 1940 -310 0 0 {name=l_vbr lab=vbr}
+N 2000 -330 2000 -310 {lab=vbr}
+N 2000 -310 2000 -230 {lab=vbr}
+T {diode for the
+iref copy} 2015 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -200 0 0 {name=MRB
+model=sg13_lv_nmos
+spiceprefix=X
+w=2u
+l=2u
+ng=1
+m=1}
+N 1960 -200 1930 -200 {lab=iref}
+C {lab_pin.sym} 1930 -200 0 0 {name=l_mrb_iref lab=iref}
+N 2000 -200 2000 -170 {lab=vss}
+N 2000 -170 2000 -140 {lab=vss}
+C {lab_pin.sym} 2000 -140 0 0 {name=l_mrb_vss lab=vss}
+T {5 uA, half of iref} 2015 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -360 0 0 {name=MPN
+model=sg13_lv_pmos
+spiceprefix=X
+w=4u
+l=1u
+ng=1
+m=1}
+N 2200 -360 2200 -390 {lab=vdd}
+N 2200 -390 2200 -440 {lab=vdd}
+N 2160 -360 2140 -360 {lab=vbr}
+C {lab_pin.sym} 2140 -360 0 0 {name=l_mpn_vbr lab=vbr}
+N 2200 -330 2200 -250 {lab=vncas}
+N 2200 -250 2200 -230 {lab=vncas}
+T {1:1 copy} 2215 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -200 0 1 {name=MNB
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=4u
+ng=1
+m=1}
+N 2240 -200 2260 -200 {lab=vncas}
+N 2260 -200 2260 -250 {lab=vncas}
+N 2260 -250 2200 -250 {lab=vncas}
+C {lab_pin.sym} 2260 -250 0 1 {name=l_vncas lab=vncas}
+N 2200 -200 2200 -170 {lab=vss}
+N 2200 -170 2200 -140 {lab=vss}
+C {lab_pin.sym} 2200 -140 0 0 {name=l_mnb_vss lab=vss}
+T {long and narrow for a vncas of
+0.6 to 0.8 V, which leaves MX
+0.2 V or more} 2215 -140 0 0 0.2 0.2 {}
+
 C {lab_pin.sym} 20 280 0 0 {name=l_rail2_vdd lab=vdd}
 N 20 280 120 280 {lab=vdd}
 N 120 280 400 280 {lab=vdd}
@@ -393,22 +457,38 @@ N 960 390 960 420 {lab=xr}
 N 960 420 960 490 {lab=xr}
 N 960 420 1200 420 {lab=xr}
 C {lab_wire.sym} 1100 420 0 0 {name=l_xr lab=xr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=MX
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=MXC
 model=sg13_lv_nmos
 spiceprefix=X
 w=36u
+l=0.26u
+ng=6
+m=1}
+N 920 520 890 520 {lab=vncas}
+C {lab_pin.sym} 890 520 0 0 {name=l_mxc_vncas lab=vncas}
+N 960 520 1030 520 {lab=vss}
+C {lab_pin.sym} 1030 520 0 1 {name=l_mxc_vss lab=vss}
+T {cascode, keeps the
+drop off the supply} 975 555 0 0 0.2 0.2 {}
+N 960 550 960 580 {lab=xm}
+N 960 580 960 610 {lab=xm}
+C {lab_pin.sym} 960 580 0 0 {name=l_xm lab=xm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=MX
+model=sg13_lv_nmos
+spiceprefix=X
+w=39.15u
 l=1u
 ng=6
 m=1}
-N 920 520 890 520 {lab=ncore}
-C {lab_pin.sym} 890 520 0 0 {name=l_mx_ncore lab=ncore}
-N 960 520 960 550 {lab=vss}
-N 960 550 960 580 {lab=vss}
-C {lab_pin.sym} 960 580 0 0 {name=l_mx_vss lab=vss}
+N 920 640 890 640 {lab=ncore}
+C {lab_pin.sym} 890 640 0 0 {name=l_mx_ncore lab=ncore}
+N 960 640 960 670 {lab=vss}
+N 960 670 960 700 {lab=vss}
+C {lab_pin.sym} 960 700 0 0 {name=l_mx_vss lab=vss}
 T {0.14 mA from the core, so the
 drop grows with M1's VDS,sat
-when hot; L 1 keeps it off
-the supply} 975 610 0 0 0.2 0.2 {}
+when hot. 39.15 um makes up
+for the lower VDS under MXC} 975 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 470 0 0 {name=M2R
 model=sg13_lv_pmos
 spiceprefix=X
@@ -547,3 +627,4 @@ N 2060 710 2060 730 {lab=vss}
 C {lab_pin.sym} 2060 730 0 1 {name=l_d3_vss lab=vss}
 N 2020 680 2000 680 {lab=vcmc}
 C {lab_pin.sym} 2000 680 0 0 {name=l_d3_vcmc lab=vcmc}
+

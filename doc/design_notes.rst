@@ -368,3 +368,62 @@ points and, for the first, a spec run at every corner, in a copy of the schemati
 None was taken into the design. The drop must follow M1's VDS,sat and not the supply or
 the core's mismatch, for example from a replica of M1 at the saturation edge, which is
 an architecture change for a later revision.
+
+
+Replica legs fed from iref
+--------------------------
+
+We first fed the vcm1, vcm2 and vcmc replica legs from iref, at twice a PMOS copy of it,
+through low-voltage cascode mirrors with their cascode bias made from iref. Every headroom
+point failed. The worst was -218 mV at ss_hot (the vcmc leg's cascode), and at ff, 105 C,
+1.08 V the stage tails kept 6 mV and the CML tail -1 mV. The tails follow the core, whose
+current runs from 26 uA at ss_cold to 57 uA at ff, 105 C, 1.32 V, and vcm has to follow
+them. With ideal sources in place of the legs, in a copy of the headroom deck, the tails at
+ff, 105 C, 1.08 V needed at least 22 uA a leg, while at ss_hot vcmc left less than 0.1 V
+above it from 17 uA up. No fixed current does both, so the legs stay on the core.
+
+No room for a cascode above vcm
+-------------------------------
+
+The kit's model puts a PMOS VDS,sat at 19 uA near 0.14 V at 105 C, even at 160 um wide.
+Two stacked devices with 50 mV each therefore need about 0.38 V above vcm. At 1.08 V, vcm1
+leaves 0.20 V at ss_hot and vcmc 0.12 V, and MPC3 already runs in triode there (15.9 uA
+instead of 18.3 uA). We also tried a replica whose NMOS drain sits below vcm, with a PMOS
+follower back up to vcm, in a copy of the headroom deck. The follower's VSG moves by about
+0.25 V between ff, 105 C and ss_cold, so no follower held the replica in saturation at
+ss_cold and left the cascode its room at ff, 105 C, 1.08 V. The replica's DIBL at the lower
+drain voltage also raised vcm1 by up to 38 mV (ss_hot). With its exact current, vcmc sits
+within 15 mV of vdd at ss_hot, which leaves nothing for the follower's own bias. The vcm
+legs keep their plain long-channel devices.
+
+MX under a cascode
+------------------
+
+MX now sits under an NMOS cascode (MXC, 36/0.26 um) whose gate bias vncas comes from iref.
+At the old 36 um MX lost about 16 % of its current, because its VDS fell from about 0.7 to
+0.3 V and a 1 um device still shows DIBL there. M1 at ff, 105 C, 1.08 V then fell to 22 mV.
+That margin and the cross-pair tail's at ss_hot move by 8 to 11 mV a micron in opposite
+directions, and 39.15 um holds both near 54 mV. The drop no longer follows the supply, so
+M2 at ff, 105 C, 1.32 V gained 9 mV and vb at ss_cold 41 mV. Under mismatch at ss_cold the
+worst of the 30 samples now keeps 52.2 mV (the stage 2 tail, with vb at 58 mV or more),
+where vb set 17.2 mV before, so headroom_mismatch is met. M1 at ff, 105 C, 1.08 V went the
+other way (22.1 mV worst, 29.2 before), because MX's own VDS no longer gives back part of
+the core's current error.
+
+vb from a buffered replica, not taken in
+----------------------------------------
+
+The plan wants no current sink on vb. Three ways were tried in a copy of the schematic.
+Followers from the replica's drain to vb (a PMOS one up, an NMOS one down) never cancel
+their two gate-source drops, and the shift grew by about 0.38 V per volt of vb, so at
+ff, 105 C, 1.08 V and code 0 M2R went into triode. An OTA that held the replica's
+current in a diode at vbn2 moved vb by 18 to 55 mV, partly from its own offset and
+partly because M2R then worked at another VSD, which changed sign between corners.
+The third way put MSR on M2R's own drain with a 200 fF MIM pole there and a unity-gain
+buffer (a 48/0.26 um PMOS pair with an NMOS mirror, 20 uA from vbp) onto vb, plus 150 fF
+from vb to vdd so that the loop settles from below at start-up. It met every row that
+passes today, raised the worst of 30 samples at ss_cold from 17.2 to 49.2 mV, started
+code 0 at ss_cold in 153 ns, and kept 50 degrees or more of phase margin in the replica
+loop at tt, ss_cold and ff_cold. It was not taken in, because it adds a feedback
+amplifier, which the design has none of today. That needs its own design review and a
+stability row in CI first. The MX cascode above reached headroom_mismatch without it.

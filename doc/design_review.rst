@@ -151,9 +151,11 @@ what covers each one now.
      - high
      - The replica is a quarter of M2 instead of an eighth, and the top I2 is lower.
      - Rows headroom_mismatch (30 samples, ss_cold) and headroom_mismatch_fast_hot (30
-       samples, ff, 105 C, 1.08 V). Both still miss (17.2 and 29.2 mV) and stand in
-       signoff/pending with three attempts each. The spread comes from the core's current
-       error through the drop that sets X (design notes, One drop for X at both supplies).
+       samples, ff, 105 C, 1.08 V). MX, the mirror that sets X's drop, now sits under a
+       cascode, and headroom_mismatch is met (52.2 mV). headroom_mismatch_fast_hot still
+       misses (22.1 mV) and stands in signoff/pending with three attempts. Its spread comes
+       from the core's current error through that drop (design notes, One drop for X at
+       both supplies, and MX under a cascode).
    * - L4
      - The noise row had 1.9 dB of margin at ss_cold before any extracted capacitance.
      - medium

@@ -47,7 +47,9 @@ start-up code search needs.
 The bias block holds an rppd-referenced constant-gm core that iref starts and keeps
 alive. The core sets the tails and the DAC's unit current, so the pair's gm follows 1/R
 and weak-inversion gm2 stays flat over temperature. Replicas set vcm1, vcm2 and vcmc and
-vb (a narrower copy of M2 at I2/4, from a node held a core-derived drop below vdd). The
+vb (a narrower copy of M2 at I2/4, from a node held a core-derived drop below vdd).
+The mirror that sets that drop sits under an NMOS cascode biased from iref, so the drop
+no longer follows the supply. The
 DAC gives I2 = 3.6 uA + code x 4.4 uA in every sink.
 
 | Stage device | Size | Why |
@@ -75,43 +77,44 @@ centre line, Rsh on that line and the tail below the pair (86 x 43 um).
 
 ## Results
 
-The figures below come from one complete `signoff run signoff/kobclk.toml` (621 s of
-benches on 8 cores) on the revision that brought the merged extraction, with the tuned
-stages extracted from the layout by `make extract` and the other blocks as schematics.
-Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and
-ff_cold (1.32 V, -40 C); the fast-hot rows run at ff, 105 C. CI's run of each revision
-is the figure of record, and what is not met stands in signoff/pending.
+The figures below come from one complete `signoff run signoff/kobclk.toml --only spec`
+on the revision that put the X replica's mirror MX under a cascode, run on its working
+tree before commit, with the tuned stages extracted from the layout by `make extract` and
+the other blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows run at ff, 105 C.
+CI's run of each revision is the figure of record, and what is not met stands in
+signoff/pending.
 
 | Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
-| tuning_low | at most 1 GHz | 0.564 | 0.706 | ff_cold | extracted |
-| tuning_high | at least 1.5 GHz | 1.971 | 1.565 | ss_cold | extracted |
-| gain | at least 12 dB | 13.99 | 12.81 | ss_cold | extracted |
-| rejection | at least 10 dB | 19.8 | 19.2 | ff_cold | extracted |
-| centring | at most 10 % | 2.5 | 9.0 | ss_hot | extracted |
+| tuning_low | at most 1 GHz | 0.560 | 0.700 | ff_cold | extracted |
+| tuning_high | at least 1.5 GHz | 1.963 | 1.558 | ss_cold | extracted |
+| gain | at least 12 dB | 13.85 | 12.73 | ss_cold | extracted |
+| rejection | at least 10 dB | 19.7 | 19.0 | ff_cold | extracted |
+| centring | at most 10 % | 3.1 | 9.0 | ss_hot | extracted |
 | code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
-| centring_fast_hot | at most 10 % | | 15.0 | ff, 105 C, 1.32 V | extracted, missed |
+| centring_fast_hot | at most 10 % | | 15.3 | ff, 105 C, 1.32 V | extracted, missed |
 | code_room_fast_hot | codes 2 to 13 | | 1 | ff, 105 C, 1.32 V | extracted, missed |
-| swing | at least 300 mVpp | 457 | 334 | ss_cold | extracted |
+| swing | at least 300 mVpp | 454 | 333 | ss_cold | extracted |
 | swing_fast_hot | at least 300 mVpp | | 437 | ff, 105 C, 1.08 V | extracted |
 | function | 0 missed cycles | 0 | 0 | every corner | extracted |
 | function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
-| duty (30 samples) | 47 to 53 % | | 49.24 to 50.52 | tt | extracted |
-| noise (estimate from .noise) | at most -132 dBc/Hz | -133.5 | -132.2 | ss_cold | extracted |
-| ringing_differential | at most 1 mV | 0.18 | 0.33 | ss_cold | extracted |
+| duty (30 samples) | 47 to 53 % | | 49.25 to 50.49 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -133.6 | -132.3 | ss_cold | extracted |
+| ringing_differential | at most 1 mV | 0.19 | 0.34 | ss_cold | extracted |
 | ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
-| startup | at most 200 ns | 43.8 | 111.8 | ss_cold | extracted |
-| startup_codes (codes 0 and 15) | at most 200 ns | 104.6 | 183.1 | ss_cold | extracted |
-| startup_codes_fast_hot | at most 200 ns | | 68.6 | ff, 105 C | extracted |
-| supply (code 8) | at most 3.6 mA | 3.33 | | tt only | extracted |
-| headroom | at least 50 mV | 100.2 | 52.4 | ss_cold | extracted |
-| headroom_fast_hot | at least 50 mV | | 52.5 | ff, 105 C, 1.08 V | extracted |
-| headroom_mismatch (30 samples) | at least 50 mV | | 17.2 | ss_cold | extracted, missed |
-| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 29.2 | ff, 105 C, 1.08 V | extracted, missed |
-| monotonic (30 samples) | rise above 0.1 % | | 2.50 | tt | extracted |
-| core_start | at most 1000 ns | 112 | 136 | ss_cold | extracted |
+| startup | at most 200 ns | 47.0 | 117.4 | ss_cold | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | 107.0 | 181.5 | ss_cold | extracted |
+| startup_codes_fast_hot | at most 200 ns | | 69.4 | ff, 105 C | extracted |
+| supply (code 8) | at most 3.6 mA | 3.34 | | tt only | extracted |
+| headroom | at least 50 mV | 83.0 | 53.8 | ss_hot | extracted |
+| headroom_fast_hot | at least 50 mV | | 53.8 | ff, 105 C, 1.08 V | extracted |
+| headroom_mismatch (30 samples) | at least 50 mV | | 52.2 | ss_cold | extracted |
+| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 22.1 | ff, 105 C, 1.08 V | extracted, missed |
+| monotonic (30 samples) | rise above 0.1 % | | 2.51 | tt | extracted |
+| core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
 | slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
-| supply_rejection | at most 0.5 | 3.81 | 7.52 | ff_cold | extracted, missed |
+| supply_rejection | at most 0.5 | 3.68 | 7.42 | ff_cold | extracted, missed |
 | model_agreement | at most 5 % | | | | model not built |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
