@@ -6,8 +6,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := signoff/kobclk.toml signoff/kobclk_stage.toml
+CORES ?= $(shell nproc)
 
-.PHONY: all netlists layout extract layout-picture gmid check-gmid unit signoff pending typical crossings test clean
+.PHONY: all netlists layout extract layout-picture rules gmid check-gmid unit signoff pending typical plots crossings test clean
 all: netlists layout extract
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap.
@@ -33,6 +34,10 @@ build/extracted/kobclk_stage.spice: build/layout/kobclk_stage.gds build/xschem/k
 	@grep -q '^.subckt kobclk_stage ' $@ || { echo "no extracted subcircuit in $@"; exit 1; }
 
 extract: build/extracted/kobclk_stage.spice
+
+# LU.b and wide-metal spacing by our runsets in rules/, reports beside the GDS
+rules: layout
+	tclsh rules/check.tcl build/layout/kobclk_stage.gds
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/kobclk_stage.gds doc/kobclk_stage_layout.png
@@ -60,9 +65,31 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Every bench once at the typical corner, figures only.
+# Every bench at the typical corner side by side, one table of the rows.
+# signoff sim also ends non-zero on a missed row, so its status goes to the table
+# script, which fails only on a broken run or a missing figure.
 typical: netlists layout extract
-	@for bench in $(BENCHES); do signoff sim signoff/kobclk.toml $$bench --corner tt | grep "^$$bench " || exit 1; done
+	@mkdir -p build
+	@status=0; signoff sim signoff/kobclk.toml $(BENCHES) --corner tt -j $(CORES) --out build/typical \
+	    > build/typical.log 2>&1 || status=$$?; \
+	tclsh tools/typical.tcl -log build/typical.log -spec build/typical/spec -status $$status -benches "$(BENCHES)"
+
+# Datasheet plots, from runs of their own
+PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold
+PLOT_CORNER_RUN = signoff sim signoff/kobclk.toml tuning swing --corner $(PLOT_CORNERS) --samples 0 -j $(CORES) --out build/plots/corners
+PLOT_RIPPLE_RUN = signoff sim signoff/kobclk.toml ripple --corner tt -j $(CORES) --out build/plots/ripple
+
+# The rows' tables go to files, and a broken run stops the plots.
+plots: netlists layout extract
+	@mkdir -p build/plots
+	@status=0; $(PLOT_CORNER_RUN) > build/plots/corners.log 2>&1 || status=$$?; \
+	tclsh tools/typical.tcl -log build/plots/corners.log -spec build/plots/corners/spec -status $$status \
+	    -benches "tuning swing" > build/plots/corners.md
+	@status=0; $(PLOT_RIPPLE_RUN) > build/plots/ripple.log 2>&1 || status=$$?; \
+	tclsh tools/typical.tcl -log build/plots/ripple.log -spec build/plots/ripple/spec -status $$status \
+	    -benches ripple > build/plots/ripple.md
+	tclsh doc/plots/plots.tcl -corners build/plots/corners/spec -ripple build/plots/ripple/spec \
+	    -corners_run "$(PLOT_CORNER_RUN)" -ripple_run "$(PLOT_RIPPLE_RUN)" -work build/plots -out doc/plots
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists layout extract

@@ -427,3 +427,78 @@ code 0 at ss_cold in 153 ns, and kept 50 degrees or more of phase margin in the 
 loop at tt, ss_cold and ff_cold. It was not taken in, because it adds a feedback
 amplifier, which the design has none of today. That needs its own design review and a
 stability row in CI first. The MX cascode above reached headroom_mismatch without it.
+
+
+The typical run takes five minutes or more at best
+--------------------------------------------------
+
+``make typical`` now runs every bench in one ``signoff sim`` call, side by side. With
+``CORES=2`` it took 1071 s, against the sum of 2131 s of single runs. On 8 cores it will
+not come near one minute, because three single runs are about five minutes each:
+startup_codes at tt (306 s), startup_codes at tt, 105 C (322 s) and ripple (307 s).
+signoff starts the runs in the order of the rows, so startup_codes starts after the mismatch
+samples. Replaying the measured run times in that order on 8 cores gives 447 s, and
+322 s is the floor with the longest runs first. The earlier loop over the benches, one
+call each, replays to 1090 s on 8 cores. We left the benches alone, so shorter start-up and
+ripple windows are still open. The run times were taken while another simulation was
+running on the machine, so they are approximate.
+
+signoff sim's exit status mixes missed rows with broken runs
+------------------------------------------------------------
+
+``signoff sim`` ends with status 1 both when a row is missed and when a run breaks, and at
+tt four rows are missed today (supply_rejection, centring_fast_hot,
+headroom_mismatch_fast_hot and the stretch row noise_stretch). Its status alone would fail
+every typical run. tools/typical.tcl therefore reads signoff's own lines instead. It fails
+on a bench summary that names a fault, on a row that is not measured, on a missing
+table.md and on any status other than 0 or 1. It was checked on copies of a real run's
+files with a broken ringing run written in and with table.md removed, and both failed.
+
+
+Separation in the wrong order found nothing
+-------------------------------------------
+
+The first wide-metal runset took the space from the wide part of each metal to the whole
+metal (``wide.separation(metal, ...)``). On the first test run every case that should
+have given one marker gave none, 22 tests in all, on every metal level and on TopMetal2.
+With the same layout, ``metal.separation(wide, ...)`` gives the marker, so the operands
+now go that way round, and the runset says why.
+
+No Minkowski sum on a DRC layer
+-------------------------------
+
+The LU.b runset takes the reach of the ties as their Minkowski sum with a 20 um disk,
+because a sized region with octagon or square corners is off by up to 1.5 um on the
+diagonals. KLayout's DRC layer has no ``minkowski_sum``, so the first run stopped with an
+undefined method. The sum is now taken on the layer's region (``ties.data``) and wrapped
+back into a DRC layer. The diagonal cases in tests/rules.test (18.4 um and 21.2 um away)
+show the difference.
+
+A failed runset still leaves a report
+-------------------------------------
+
+When that first LU.b run stopped, KLayout had already written an empty report database
+with no category in it. A driver that only counted items would have read 0 and passed
+the stage. rules/check.tcl therefore deletes each report before the run, trusts a report
+only when KLayout exits with 0, and needs every category of the runset in it, with the
+requested top cell.
+
+Both runsets in one KLayout process hide errors
+-----------------------------------------------
+
+Each KLayout start takes about 3 s, so the test file took 7.5 minutes at first. We tried
+running both runsets in one process, the first with ``-rm`` and the second with ``-r``.
+An error in the ``-rm`` script still leaves exit status 0, so the driver keeps one
+process for each runset. The width-limit cases are drawn on Metal1 and Metal2 only,
+because Metal3 to Metal5 share Metal2's rules, which brings the file down to about six
+minutes.
+
+Sign-off needs a cell and the netlist
+-------------------------------------
+
+The first sign-off runs failed on the rules bench twice. A command bench must name its
+cell, and it must read ``$SIGNOFF_NETLIST``, or its figures are not taken as the
+circuit's. The bench names kobclk_stage, and the driver takes ``-netlist`` and fails
+unless the GDS's top cell is a subcircuit of that netlist. With ``no_corners`` alone the
+command still ran once for each of the four corners, so both rows are measured at tt
+only, with the reason given in the row, and the driver now runs once.
