@@ -502,3 +502,20 @@ circuit's. The bench names kobclk_stage, and the driver takes ``-netlist`` and f
 unless the GDS's top cell is a subcircuit of that netlist. With ``no_corners`` alone the
 command still ran once for each of the four corners, so both rows are measured at tt
 only, with the reason given in the row, and the driver now runs once.
+
+The clock plot's key over a peak
+--------------------------------
+
+The first picture of the restored clock had its key in the top right corner, where the
+output's peaks ran into it. The vertical range is now 1.5 times the largest output in the
+window shown, so the key sits above the trace.
+
+Supply rejection differs between two runs
+-----------------------------------------
+
+CI's run of revision 81ec0bc read ripple_ratio 7.33 at ff_cold and the run of the next
+revision, whose circuit and ripple bench are the same, read 7.42, while every other figure
+that was compared agreed. A likely cause is that each fresh clone redraws and re-extracts
+the stage and Magic then writes the same capacitors in another order, which changes the
+order of ngspice's matrix and the time steps of the long ripple transient. This has not
+been checked yet, so the ripple figures carry about 1 % of run-to-run spread until it is.

@@ -171,4 +171,5 @@ runs):
 | rules | KLayout runsets for LU.b and the wide-metal spacing rules, and their driver |
 | tests | tcltest cases of the scripts and runsets, and the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | plan reviews, design notes, crossing runs and the layout picture |
+| tools | the table script of make typical and make plots |
+| doc | datasheet, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
