@@ -515,7 +515,7 @@ Supply rejection differs between two runs
 
 CI's run of revision 81ec0bc read ripple_ratio 7.33 at ff_cold and the run of the next
 revision, whose circuit and ripple bench are the same, read 7.42. Of the other figures in the two runs' tables only 18 of the 30 duty samples
-moved, in the third decimal of a percent. A likely cause is that each fresh clone redraws and re-extracts
+moved, by at most 0.02 of a percent point. A likely cause is that each fresh clone redraws and re-extracts
 the stage and Magic then writes the same capacitors in another order, which changes the
 order of ngspice's matrix and the time steps of the long ripple transient. This has not
 been checked yet, so the ripple figures carry about 1 % of run-to-run spread until it is.
