@@ -1,6 +1,6 @@
 # kobclk build
 CELLS := kobclk_stage kobclk_cml kobclk_dac kobclk_bias
-BENCHES := tuning swing restore_mid noise ringing duty supply startup startup_codes headroom core_start slow_ramp ripple
+BENCHES := tuning swing restore_mid noise ringing duty supply startup startup_codes headroom core_start slow_ramp ripple model
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -8,8 +8,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := signoff/kobclk.toml signoff/kobclk_stage.toml
 CORES ?= $(shell nproc)
 
-.PHONY: all netlists layout extract layout-picture rules gmid check-gmid unit signoff pending typical plots crossings test clean
-all: netlists layout extract
+.PHONY: all netlists layout extract model layout-picture rules gmid check-gmid unit signoff pending typical plots tuning-table crossings test clean
+all: netlists layout extract model
 
 # xschem needs its own folder in HOME, and memory undo when runs overlap.
 build/xschem/%.spice: design/%.sch design/%.sym
@@ -35,6 +35,13 @@ build/extracted/kobclk_stage.spice: build/layout/kobclk_stage.gds build/xschem/k
 
 extract: build/extracted/kobclk_stage.spice
 
+# Verilog-A inductor for the model bench
+build/model/kobclk_ai.osdi: model/kobclk_ai.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/kobclk_ai.osdi
+
 # LU.b and wide-metal spacing by our runsets in rules/, reports beside the GDS
 rules: layout
 	tclsh rules/check.tcl build/layout/kobclk_stage.gds
@@ -58,7 +65,7 @@ check-gmid:
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists layout extract
+signoff: netlists layout extract model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -68,7 +75,7 @@ pending:
 # Every bench at the typical corner side by side, one table of the rows.
 # signoff sim also ends non-zero on a missed row, so its status goes to the table
 # script, which fails only on a broken run or a missing figure.
-typical: netlists layout extract
+typical: netlists layout extract model
 	@mkdir -p build
 	@status=0; signoff sim signoff/kobclk.toml $(BENCHES) --corner tt -j $(CORES) --out build/typical \
 	    > build/typical.log 2>&1 || status=$$?; \
@@ -80,7 +87,7 @@ PLOT_CORNER_RUN = signoff sim signoff/kobclk.toml tuning swing --corner $(PLOT_C
 PLOT_RIPPLE_RUN = signoff sim signoff/kobclk.toml ripple --corner tt -j $(CORES) --out build/plots/ripple
 
 # The rows' tables go to files, and a broken run stops the plots.
-plots: netlists layout extract
+plots: netlists layout extract model
 	@mkdir -p build/plots
 	@status=0; $(PLOT_CORNER_RUN) > build/plots/corners.log 2>&1 || status=$$?; \
 	tclsh tools/typical.tcl -log build/plots/corners.log -spec build/plots/corners/spec -status $$status \
@@ -91,11 +98,31 @@ plots: netlists layout extract
 	tclsh doc/plots/plots.tcl -corners build/plots/corners/spec -ripple build/plots/ripple/spec \
 	    -corners_run "$(PLOT_CORNER_RUN)" -ripple_run "$(PLOT_RIPPLE_RUN)" -work build/plots -out doc/plots
 
+# The model over every code on a supply and temperature grid at each process corner,
+# outside CI; doc/tuning_table.rst is its generated result.
+TUNING_RUN = signoff sim signoff/kobclk_tuning.toml tuning_table --corner tt,ss,ff \
+    --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 -j $(CORES) --out build/tuning
+
+tuning-table: netlists layout extract model
+	@rm -rf build/tuning
+	$(TUNING_RUN) > build/tuning.log 2>&1 || { tail -20 build/tuning.log; exit 1; }
+	tclsh model/tuning_table.tcl -runs build/tuning/spec/tuning_table -command "make tuning-table: $(TUNING_RUN)" \
+	    -revision "$$(git describe --always --dirty)" -date "$$(date -u '+%Y-%m-%d %H:%M UTC')" -out doc/tuning_table.rst
+
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: netlists layout extract
 	tclsh bench/crossings.tcl
 
-test: check-gmid netlists layout unit signoff pending
+# The tcltest cases run on one core beside the sign-off runs, and their log follows
+# the verdicts; either failing fails the test.
+test: check-gmid netlists layout extract model
+	@mkdir -p build
+	@tclsh tests/all.tcl > build/unit.log 2>&1 & unit=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	unit_status=0; wait $$unit || unit_status=$$?; \
+	echo "tclsh tests/all.tcl (run beside the sign-off):"; cat build/unit.log; \
+	[ $$unit_status -eq 0 ] || { echo "tcltest cases failed (exit $$unit_status)"; status=1; }; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build spec

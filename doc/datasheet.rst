@@ -96,7 +96,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from transistors, with the two tuned stages extracted from the
-drawn layout and the other blocks as schematics. They come from the CI run of
+drawn layout and the other blocks as schematics; the model's error against them is the
+one row that compares the two. They come, but for that row, from the CI run of
 ``signoff run signoff/kobclk.toml`` on revision 81ec0bc (2026-12-24), at the corners tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
 -40 C); the columns give the least and greatest value over those corners and the value
@@ -201,6 +202,12 @@ the one of highest gain at 1.25 GHz.
      -
      -
      - at least 50 mV
+   * - Largest peak-frequency error of the Verilog-A model against the transistors, codes
+       0, 8 and 15 (run named under Tuning table)
+     - 2.31 % (ss_cold)
+     - 2.58 %
+     - 3.04 % (ss_hot)
+     - at most 5 %
    * - Smallest rise of the peak from one code to the next, 30 samples at tt
      - 2.51 %
      -
@@ -265,8 +272,28 @@ in the design notes (Supply ripple path and A third attempt at supply ripple).
 Tuning table
 ------------
 
-The tuning table over supply and temperature comes from the Verilog-A model. It is not
-in this revision, because the model is not built yet (signoff/pending, model).
+The tuning table over supply and temperature comes from the Verilog-A model
+(model/kobclk_ai.va), one active inductor as its parallel L, R and C after Ou and
+Ferreira, Design considerations of CMOS active inductor for low power applications,
+Section 2.1, with M2's gds and the coupling from X to G kept, and its current limited as
+a tanh. model/kobclk_model.spice puts it in a chain of tanh transconductors, the CML
+buffer and the next repeater's first stage. The model's values are taken at each code
+from the repeater's operating point by net voltages and from lone copies of its devices
+at those voltages, so the table follows the drawn stage.
+
+At codes 0, 8 and 15 the model's peak is within 3.04 % of the transistors' at every
+corner (row model_agreement, at most 5 %: 2.58 % at tt, 3.04 % at ss_hot, 2.31 % at
+ss_cold, 2.35 % at ff_cold, from ``signoff sim signoff/kobclk.toml model --corner
+tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 on the tree that added the model, extracted
+stage). The model reads every peak 2 to 3 % low and its gain at 1.25 GHz up to 1.4 dB
+high at the upper codes, so its best code can lie one above the transistors' (the table
+prints both where the transistors ran). The best code of the electrical characteristics
+above is the transistors'.
+
+The table below is the generated file doc/tuning_table.rst, written by ``make
+tuning-table``; it names its own run.
+
+.. include:: tuning_table.rst
 
 Plots
 -----

@@ -519,3 +519,114 @@ moved, by at most 0.02 of a percent point. A likely cause is that each fresh clo
 the stage and Magic then writes the same capacitors in another order, which changes the
 order of ngspice's matrix and the time steps of the long ripple transient. This has not
 been checked yet, so the ripple figures carry about 1 % of run-to-run spread until it is.
+
+The inductor model
+------------------
+
+The notes below were met while the Verilog-A inductor model, its chain and the model bench
+were built, each with its cause and the fix. Figures are fpeak_error_pct of the model
+bench, the largest peak error of codes 0, 8 and 15, on the extracted stage, from runs of
+signoff sim in a working copy before commit.
+
+Gain 5 dB high with equation 2 alone
+------------------------------------
+
+With Lp and Rp taken from Ou and Ferreira's equations 1 and 2 as printed, the model's
+chain peaked 4.5 to 5.6 % below the repeater at tt and gave 5 dB more gain at every
+code. Their small-signal model has no capacitance between X and G, while ours has about
+20 fF of it (M1's gate-drain overlap and M2's drain junction, which sits in the well on
+X). X then drives G through that capacitance in phase, and M1 gives back gm1 times that
+share as a loss at X, about 0.6 mS at mid code against the 0.5 mS of Rsh. The term
+cxg (gm1 - gm2 - 2 gds2) / cg now joins equation 2, and cxg^2 / cg comes off C at X. The
+model's gain came within 1.4 dB of the repeater's.
+
+Lp 2 to 4 % high
+----------------
+
+Equation 1 leaves out M2's gds, which also carries X's voltage into G and takes G's
+voltage off M1. At mid code gds2 is 5 % of gm2, so Lp read 2 to 4 % above the value
+fitted to the repeater's Im(Y_X). The product gm1 gm2 became (gm1 - gds2)(gm2 + gds2),
+and the error at tt fell from 4.9 to 3.2 %.
+
+The added loss taken back out
+-----------------------------
+
+The first run with the coupling loss gave the very same peaks as the run without it. The
+conductance left at X beside the inductor had been computed as the total less 1/Rp, so it
+took the new loss straight back out. It is now the total less gm2, gds2 and gds1 (the
+device part of equation 2) plus the cross pair's gm.
+
+C correction not in the total
+-----------------------------
+
+In the first run at four corners (3.69 % worst, at ss_hot) the cxg^2 / cg correction went
+into the inductor's Cp and, with the opposite sign, into the rest of C at X, so the total
+never changed. The rest of C at X is now taken from the device sum alone. Worst case
+3.04 % at ss_hot after the fix.
+
+Numbers broken by ngspice's messages
+------------------------------------
+
+The first rig deck printed its node voltages while the operating point ran, and a
+gmin-stepping note landed in the middle of a printed number (v(xdut.vbn2) = 3.980Note:
+...). The bench now runs ngspice through stdbuf with its messages in their own file
+(rig.err beside rig.log), reads values only from whole "name = number" lines and fails on
+any line that it cannot read. In the same run a wrdata to gain_code$code.txt asked for
+a variable named code.txt, and the error went unseen because \b in a Tcl regular
+expression is a backspace, not a word boundary. The names are now gain_code{$code}.txt and
+the error pattern uses \y.
+
+Files written to the project root
+---------------------------------
+
+ngspice writes its wrdata files to its working folder, which was the project root, so
+the first full run left gain_code*.txt there and then could not find them. The bench
+reads every netlist by absolute path first and then works in $SIGNOFF_DIR.
+
+The model's peaks 2 to 3 % low: the inductor's series loss
+----------------------------------------
+
+The model still reads every peak 2 to 3 % low. Its Im(Y_X)/omega at stage 1's X, fitted
+as C - 1/(omega^2 L) within an octave of the peak, is 4 to 12 fF above the repeater's
+(265.6 against 256.8 fF at code 8, tt), but that is mostly the fit and not C. The static
+sums are right: lone copies of the six devices on X, driven by AC at their operating
+point, gave the op-point sums within 0.1 fF, and above the peak the two admittances
+differ by less than 4 fF. Below the peak the repeater's X is lossier than the model's
+(2.69 against 2.00 mS at 0.8 GHz, code 8, tt). G has its own conductance (gds2 and the
+sink's gds, about 60 uS as read from the repeater's loss at 0.2 GHz), which puts about
+20 Ohm in series with Lp. Its loss grows as the frequency falls, so it tilts the
+repeater's peak upwards, and the parallel L, R and C of the model can't carry it. A
+series resistance g_G / ((gm1 - gds2)(gm2 + gds2)) in the model's inductor branch is the
+next step if the row needs more room. It holds with 2 % to spare today, so we left it
+out.
+
+One side deck for every code
+----------------------------
+
+The tuning table's first point took 48 s, 33 s of it in the side deck of lone copies,
+which held all 16 codes at once (about 960 devices). A printed op-point value makes
+ngspice search every device of the deck, so the deck's time grew with the square of its
+size: 26 ms a printed device with 16 codes, 2.5 ms with one. The bench now writes one side
+deck per code (bench::side_values), which brought the point to 34 s. An ngspice start with
+the kit's models takes about 0.36 s, so fewer, larger decks would not gain.
+
+The model is no faster for an AC table
+--------------------------------------
+
+The tuning table sweeps 16 codes at 27 points. The model's sweeps take 0.40 s a point, 38
+times less than the transistor chain's 15.1 s, but the model's values come from the
+repeater's operating point and from lone device copies at each code, which take 19.7 s a
+point, so the whole model takes 1.33 times the transistor chain's time (make tuning-table
+on 2026-12-24, the times in the tuning table). An AC sweep of this repeater is cheap; the
+model pays off only where its values can be reused, such as transients or a code search,
+and as the equations that say what sets each peak.
+
+The model's best code one above the transistors'
+------------------------------------------------
+
+At ss and ff, 1.2 V, 27 C the tuning table's model picks code 6 and 3 where the transistor
+chain picks 5 and 2, and at tt both pick 4. The model reads every peak 2.4 to 2.7 % low and
+its gain at 1.25 GHz up to 1.4 dB high at the upper codes, so where two codes lie within a
+few tenths of a dB of each other the model's choice moves one code up. The tuning table
+prints both best codes at the points where the transistors ran, and the datasheet takes
+the best code from the transistor benches, not from the model.

@@ -61,15 +61,17 @@ last column names the row or run that now covers the case. Rows are those of
      - The model's C from M2's source alone read the peak about 2x high.
      - high
      - C at X and G summed from every device capacitance, the next stage and wiring.
-     - Model bench and row model_agreement. Not built yet (pending).
+     - Row model_agreement (model bench, codes 0, 8 and 15) at every corner, which prints
+       the model's C_X beside Im(Y_X)/omega of the model chain and of the repeater.
+       tests/model.test holds the L, R and C calculation to a case worked by hand. The
+       planted fault m2_bulk_vdd is caught by the same row.
    * - R7
      - Device probes fail on an extracted stage, so a model bench built on them voids every
        run once the stage is drawn.
      - high
      - The model bench reads net voltages and rebuilds lone devices in a side deck.
-     - Model bench with the stage's layout key. Not built yet (pending). The headroom bench
-       reads net voltages and sets lone device copies to them, and runs on the extracted
-       stage in CI.
+     - Model bench with the stage's layout key, in CI. The headroom bench also reads net
+       voltages and sets lone device copies to them.
    * - R8
      - Inductor noise was under-counted, and the limit is 11.2 nV/sqrt(Hz) input-referred
        because the input is a square clock.

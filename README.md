@@ -75,6 +75,87 @@ centre line, Rsh on that line and the tail below the pair (86 x 43 um).
 
 ![kobclk_stage layout](doc/kobclk_stage_layout.png)
 
+## Model
+
+A behavioural model of the chain stands beside the transistors for the datasheet. It is
+a model of the repeater, not part of the IP. model/kobclk_ai.va is one active inductor
+at X as its parallel Lp, Rp and Cp (Ou and Ferreira, Section 2.1), and its inductor
+current saturates as imax tanh(i/imax), where imax is M1's current. make model compiles
+it with OpenVAF into build/model/kobclk_ai.osdi. model/kobclk_model.spice builds the chain
+around it per side: each pair is a transconductor (I_tail/2) tanh(gm v_in / I_tail) with
+its gate capacitance and its gate-drain capacitance to X, each X holds the inductor, the
+rest of its capacitance and conductance, Rsh and the cross pair as a tanh negative
+conductance, the inputs keep Cc and Rb, the CML is a degenerated tanh pair into its
+rppd loads (its load pole), and the next repeater's first stage is a third model stage
+behind the 50 fF route. Every value is a .param that the model bench sets.
+
+The inductor's values follow Ou and Ferreira's equations 1 and 2 with M2's bulk on its
+source, so gmbs2 has no voltage to act on. We keep two terms that their small-signal
+model leaves out, because each moves the peak by 1 to 3 %: M2's gds, and C_XG, the part
+of C_G that couples G to X (M1's gate-drain overlap and M2's drain junction in the X
+well):
+
+    Lp = C_G / ((gm1 - gds2) (gm2 + gds2))
+    1/Rp = gm2 + gds2 + gds1 + C_XG (gm1 - gm2 - 2 gds2) / C_G
+    C at X less C_XG^2 / C_G
+
+The model bench (model/bench.tcl, row model_agreement) runs the rig at each corner and
+at codes 0, 8 and 15, and reads the operating point from net voltages only, because
+extraction renumbers the devices. A side deck rebuilds lone copies of every device of
+both stages, the load stage and the CML at those voltages, from the very lines of the
+netlist that signoff simulates. M2's copy keeps its bulk on its source, as drawn.
+
+| Value | Source |
+|---|---|
+| gm1, gds1, imax | lone M1 |
+| gm2, gds2, gmbs2 | lone M2, bulk on its source |
+| C_G, C_XG | op-point capacitances of M1's gate, M2's drain and the sink's drain, C_G's MIM (lone copy, AC at 1.25 GHz) and the extracted C elements on G |
+| C at X | op-point capacitances of M1, M2, the pair and both cross-pair devices on X, M2's well junction (lone ddnwpsub, AC), Rsh's own capacitance, the extracted C elements and the top's wire load on X |
+| pair gm, C_in, C_gX, I_tail | lone pair device and tail |
+| cross pair gm, tail current | lone cross device and cross tail |
+| Rsh, Rb, Cc | lone rppd and MIM copies, AC at 1.25 GHz |
+| CML gm, gmb, gds, C_gs, C_gd, I_tail, RL, Rd | lone CML pair, tail and rppd copies |
+
+A capacitance to the other side of a differential net counts twice, and one to G or to
+a gate counts once at each end. The bench prints each code's peak from the model and
+from the repeater, the model's C at stage 1's X (with stage 2's input through its Cc),
+Im(Y_X)/omega of the model's chain and of the repeater at stage 1's X, fitted as
+C - 1/(omega^2 L) within an octave of the peak, and fpeak_error_pct, the largest peak
+error of the three codes. model_params.txt in each run folder lists every value that
+went into the model. tests/model.test holds the calculation to a case worked by hand.
+The planted fault tests/faults/m2_bulk_vdd.patch ties M2's bulk to vdd in the drawn stage
+and its schematic. The side deck does not follow it, so the row fails.
+
+| Corner | Code | Peak, model (GHz) | Peak, repeater (GHz) | Error | C_X, model (fF) | Im(Y_X)/omega, model (fF) | Im(Y_X)/omega, repeater (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.547 | 0.560 | -2.4 % | 226.3 | 271.3 | 266.8 |
+| tt | 8 | 1.515 | 1.553 | -2.5 % | 229.6 | 265.6 | 256.8 |
+| tt | 15 | 1.912 | 1.963 | -2.6 % | 231.0 | 263.0 | 252.0 |
+| ss_hot | 0 | 0.438 | 0.451 | -3.0 % | 227.8 | 272.7 | 268.1 |
+| ss_hot | 8 | 1.231 | 1.268 | -2.9 % | 230.5 | 268.7 | 258.9 |
+| ss_hot | 15 | 1.573 | 1.621 | -3.0 % | 231.9 | 265.9 | 254.4 |
+| ss_cold | 0 | 0.396 | 0.405 | -2.3 % | 226.0 | 271.3 | 267.0 |
+| ss_cold | 8 | 1.181 | 1.207 | -2.2 % | 229.1 | 264.7 | 256.8 |
+| ss_cold | 15 | 1.522 | 1.558 | -2.3 % | 230.5 | 261.3 | 252.0 |
+| ff_cold | 0 | 0.686 | 0.700 | -2.0 % | 225.5 | 269.5 | 265.1 |
+| ff_cold | 8 | 1.861 | 1.902 | -2.2 % | 229.6 | 262.6 | 254.5 |
+| ff_cold | 15 | 2.324 | 2.380 | -2.3 % | 231.1 | 259.9 | 250.4 |
+
+The model's C_X is the sum of its values, with stage 2's input taken as its gate
+capacitance in series with Cc. The fitted Im(Y_X)/omega of either chain sits 20 to 45 fF
+above it, mostly because stage 2's gate-drain capacitance shows through Cc multiplied by
+that stage's gain, and the model's chain carries that as the repeater does. The model reads every peak 2 to 3 % low. The repeater's inductor also
+has a series loss from G's own conductance, which a parallel L, R and C can't carry (design
+notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 52 to 68 %. The
+bench takes about 7 s of one core per corner.
+
+`make tuning-table` (outside CI, about 2 minutes on 8 cores) runs model/tuning.tcl through
+signoff sim with signoff/kobclk_tuning.toml at tt, ss and ff, each at 1.08, 1.2 and 1.32 V by
+-40, 27 and 105 C, and sweeps all 16 codes with the model; at 1.2 V, 27 C it sweeps the
+transistor chain too. model/tuning_table.tcl writes doc/tuning_table.rst, a generated file
+that names its command, date and revision: peak frequency and gain at 1.25 GHz for every
+code and point, the best code, the model against the transistors and the measured times.
+
 ## Results
 
 The figures below come from CI's `signoff run signoff/kobclk.toml` on revision 81ec0bc
@@ -115,7 +196,7 @@ maximum for each figure, the supply rejection against the inverter repeater and 
 | core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
 | slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
 | supply_rejection | at most 0.5 | 3.68 | 7.33 | ff_cold | extracted, missed |
-| model_agreement | at most 5 % | | | | model not built |
+| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
@@ -124,10 +205,14 @@ peak gain at mid-code I2 is 6.2 to 7.2 dB extracted.
 
 ## Use
 
-The project needs ngspice 45, xschem, Magic, KLayout, a Python with the klayout module (PYTHON_EXE),
+The project needs ngspice 45, OpenVAF, xschem, Magic, KLayout, a Python with the klayout module (PYTHON_EXE),
 tclsh with tcllib, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. `signoff` is the project's sign-off: the
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. What is
 not met or not built yet is listed in signoff/pending, which the test run prints.
+
+Build the Verilog-A inductor for the model bench (OpenVAF):
+
+    make model
 
 Run the repeater at the typical corner and print its figures:
 
@@ -149,6 +234,12 @@ Draw the datasheet's plots into doc/plots from runs of their own (gnuplot-nox):
 
     make plots
 
+Write the tuning table, doc/tuning_table.rst, from the model over every code at each
+process corner, supply and temperature of the grid (outside CI, about 2 minutes on 8
+cores):
+
+    make tuning-table
+
 Run the shortest bench of each block at the crossings of the specification's ranges
 (outside CI, into doc/crossings.rst):
 
@@ -167,9 +258,10 @@ runs):
 | layout | the Magic script of the drawn stage, the GDS fix-up and the picture script |
 | gmid | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by gmid/gmid.tcl from gmid/gmid.sp |
 | bench | ngspice testbenches, one analysis each, and the crossing runs |
+| model | the Verilog-A inductor, the model's chain, the model bench and the tuning table's point and writer |
 | meas | Tcl scripts that turn what a bench writes into figures |
 | rules | KLayout runsets for LU.b and the wide-metal spacing rules, and their driver |
-| tests | tcltest cases of the scripts and runsets, and the planted faults |
-| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | tcltest cases of the scripts, the runsets, the model's calculation and the tuning table's writer, and the planted faults |
+| signoff | sign-off configurations (kobclk_tuning.toml serves make tuning-table only), the locked limits and the pending list |
 | tools | the table script of make typical and make plots |
-| doc | datasheet, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
+| doc | datasheet, the generated tuning table, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
