@@ -613,11 +613,11 @@ the kit's models takes about 0.36 s, so fewer, larger decks would not gain.
 The model is no faster for an AC table
 --------------------------------------
 
-The tuning table sweeps 16 codes at 27 points. The model's sweeps take 0.40 s a point, 38
-times less than the transistor chain's 15.1 s, but the model's values come from the
-repeater's operating point and from lone device copies at each code, which take 19.7 s a
-point, so the whole model takes 1.33 times the transistor chain's time (make tuning-table
-on 2026-12-24, the times in the tuning table). An AC sweep of this repeater is cheap; the
+The tuning table sweeps 16 codes at 27 points. The model's sweeps take 0.31 s a point, 36
+times less than the transistor chain's 11.1 s, but the model's values come from the
+repeater's operating point and from lone device copies at each code, which take 15.6 s a
+point, so the whole model takes 1.44 times the transistor chain's time (make tuning-table
+on revision c973dc6, whose times the tuning table prints). An AC sweep of this repeater is cheap; the
 model pays off only where its values can be reused, such as transients or a code search,
 and as the equations that say what sets each peak.
 
