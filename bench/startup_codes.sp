@@ -11,7 +11,7 @@ set wr_vecnames
 foreach code 0 15
   .include set_code.ctl
   save outp outn
-  tran 10p 300n 0 10p
+  tran 20p 300n 0 20p
   let vout = v(outp)-v(outn)
   wrdata tran_code{$code}.txt vout
 end

@@ -630,3 +630,18 @@ its gain at 1.25 GHz up to 1.4 dB high at the upper codes, so where two codes li
 few tenths of a dB of each other the model's choice moves one code up. The tuning table
 prints both best codes at the points where the transistors ran, and the datasheet takes
 the best code from the transistor benches, not from the model.
+
+Start-up at the end codes took a third of CI
+--------------------------------------------
+
+CI's run of 54573ed spent 2547 s of its 8675 s of bench runs in startup_codes, two
+300 ns transients at a 10 ps largest step in each of five runs, and its last run ended
+the spec check. The other transient benches take 20 ps. With 20 ps, in ``signoff sim
+signoff/kobclk.toml startup_codes --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` on
+c973dc6 with the step changed in a copy, edge_settle_ns read 107.05 (tt), 125.47 (ss_hot),
+181.50 (ss_cold), 83.82 (ff_cold) and 70.19 ns (ff, 105 C), against 107.05, 126.27,
+181.50, 83.82 and 69.39 ns in that CI run; code 15 moved by at most 1.6 ns. The edges
+are judged once a cycle, so a shift of one or two 0.8 ns cycles is the step's whole
+effect, and the worst corner did not move. A run takes about 160 s on a free core instead
+of about 300 s. The bench now steps at 20 ps; ripple keeps 10 ps, because its figure is
+an edge shift of a few ps.
