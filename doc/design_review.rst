@@ -23,8 +23,9 @@ last column names the row or run that now covers the case. Rows are those of
      - Tails and the DAC reference come from an rppd-referenced constant-gm core started by
        iref. The tt range is aimed at 0.8 GHz or less at code 0 and 1.95 GHz or more at
        code 15.
-     - Rows tuning_low and tuning_high at all four corners. The crossing runs outside CI
-       are not done yet (pending).
+     - Rows tuning_low and tuning_high at all four corners, and the tuning bench at the
+       ten crossings outside CI (make crossings, doc/crossings.rst), where every tuning
+       row is met; the crossings' other misses are listed in signoff/pending.
    * - R2
      - Chain gain went as gm_pair gm1/(omega^2 CG C_X), 6 to 8 dB low at ss_hot and 6 to
        9 dB high at ff_cold, where carrier compression cost the noise row.
