@@ -196,7 +196,7 @@ maximum for each figure, the supply rejection against the inverter repeater and 
 | core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
 | slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
 | supply_rejection | at most 0.5 | 3.68 | 7.33 | ff_cold | extracted, missed |
-| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model |
+| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from CI's run of 7636421 (the same figures as `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model) |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
