@@ -100,7 +100,7 @@ plots: netlists layout extract model
 
 # The model over every code on a supply and temperature grid at each process corner,
 # outside CI; doc/tuning_table.rst is its generated result.
-TUNING_RUN = signoff sim signoff/kobclk_tuning.toml tuning_table --corner tt,ss,ff \
+TUNING_RUN = signoff sim signoff/kobclk_tuning.toml tuning_table --corner tt,ss_hot,ff_cold \
     --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 -j $(CORES) --out build/tuning
 
 tuning-table: netlists layout extract model

@@ -11,6 +11,8 @@ namespace eval bench {
     variable sweep {dec 100 0.2e9 8e9}
     variable f_passive 1.25e9
     variable pi [expr {acos(-1)}]
+    # wall-clock seconds of every ngspice run so far, for the tuning table's times
+    variable ngspice_seconds 0.0
 }
 
 # Running ngspice
@@ -25,9 +27,12 @@ proc bench::write {path text} {
 # An error line voids the run, as in signoff's own decks. Messages go to their own
 # file, since on a shared stream they can land inside a printed number.
 proc bench::ngspice {deck} {
+    variable ngspice_seconds
     set log [file rootname $deck].log
     set messages [file rootname $deck].err
+    set start [clock microseconds]
     catch {exec stdbuf -oL ngspice -b $deck > $log 2> $messages}
+    set ngspice_seconds [expr {$ngspice_seconds + ([clock microseconds] - $start) / 1e6}]
     set text ""
     foreach path [list $log $messages] {
         set channel [open $path r]
@@ -424,18 +429,11 @@ proc bench::read_side {log reads} {
 
 # One side deck per code: ngspice finds each printed device by a search of all of
 # them, so one deck for every code takes about 16 times as long per code.
-proc bench::side_values {circuit voltages dir {seconds_name ""}} {
-    if {$seconds_name ne ""} {
-        upvar 1 $seconds_name seconds
-    }
+proc bench::side_values {circuit voltages dir} {
     set side [dict create]
     dict for {code held} $voltages {
         lassign [side_deck $circuit [dict create $code $held]] deck reads
-        set start [clock microseconds]
         set log [ngspice [write [file join $dir side_code$code.sp] $deck]]
-        if {$seconds_name ne ""} {
-            set seconds [expr {$seconds + ([clock microseconds] - $start) / 1e6}]
-        }
         set side [dict merge $side [read_side $log $reads]]
     }
     return $side

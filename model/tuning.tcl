@@ -23,13 +23,11 @@ namespace eval tuning {
     variable f0 1.25e9
 }
 
-# ngspice run timed by the wall clock, in seconds
-proc tuning::timed {deck seconds_name} {
-    upvar 1 $seconds_name seconds
-    set start [clock microseconds]
-    set log [bench::ngspice $deck]
-    set seconds [expr {$seconds + ([clock microseconds] - $start) / 1e6}]
-    return $log
+# Wall-clock seconds of the ngspice runs since the last call
+proc tuning::lap {} {
+    set seconds $bench::ngspice_seconds
+    set bench::ngspice_seconds 0.0
+    return $seconds
 }
 
 # Peak frequency and gain at f0 of one gain file, as the tuning bench reads them
@@ -93,27 +91,28 @@ proc tuning::main {argv} {
         "process $env(SIGNOFF_PROCESS) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) chain $chain"
 
     # the model's values: operating point and lone copies
-    set seconds_op 0.0
-    set log [timed [bench::write [file join $dir op.sp] [bench::rig_deck $circuit $codes 0 0]] seconds_op]
+    lap
+    set log [bench::ngspice [bench::write [file join $dir op.sp] [bench::rig_deck $circuit $codes 0 0]]]
     set voltages [bench::read_voltages $log [bench::nodes_of $circuit] $codes]
-    set side [bench::side_values $circuit $voltages $dir seconds_op]
+    set side [bench::side_values $circuit $voltages $dir]
+    set seconds_op [lap]
 
     # the model chain at every code
-    set seconds_model 0.0
     set files [dict create]
     foreach code $codes {
         set params [bench::code_params $circuit $side $code]
-        timed [bench::write [file join $dir model_code$code.sp] [bench::model_deck $code $params 0]] seconds_model
+        bench::ngspice [bench::write [file join $dir model_code$code.sp] [bench::model_deck $code $params 0]]
         dict set files $code [file join $dir model_gain_code$code.txt]
     }
+    set seconds_model [lap]
     lassign [figures "" $files] figures best fpeak gain
     lappend figures best_fpeak_ghz [expr {$fpeak / 1e9}] best_gain_db $gain \
         seconds_op $seconds_op seconds_model $seconds_model
 
     # the transistor chain at the same point
     if {$chain} {
-        set seconds_chain 0.0
-        timed [bench::write [file join $dir chain.sp] [bench::rig_deck $circuit $codes 1 0]] seconds_chain
+        bench::ngspice [bench::write [file join $dir chain.sp] [bench::rig_deck $circuit $codes 1 0]]
+        set seconds_chain [lap]
         set files [dict create]
         foreach code $codes {
             dict set files $code [file join $dir gain_code$code.txt]

@@ -210,9 +210,10 @@ proc table::main {argv} {
         "   that make tuning-table starts. Edit the generators, not this file. doc/datasheet.rst" \
         "   includes it under its heading Tuning table." "" \
         "Run: \`\`[dict get $options -command]\`\` on [dict get $options -date], revision [dict get $options -revision]," \
-        "with the tuned stages extracted from the layout and the other blocks as schematics. Process" \
-        "corners are those of the specification's corners (ss with the kit's worst-case passives, ff" \
-        "with its best case); supply and temperature are set at each. Peak frequencies and gains" \
+        "with the tuned stages extracted from the layout and the other blocks as schematics. The" \
+        "specification's corners tt, ss_hot and ff_cold give the processes tt, ss (with the kit's" \
+        "worst-case passives) and ff (with its best case), and --at sets supply and temperature at" \
+        "each. Peak frequencies and gains" \
         "are the Verilog-A model's (the datasheet's section Tuning table), from parameters taken at each code" \
         "from the repeater's operating point and lone copies of its devices; the gain is that of" \
         "the chain from the source's pins to the CML output with the next repeater as load. The" \

@@ -126,6 +126,9 @@ went into the model. tests/model.test holds the calculation to a case worked by 
 The planted fault tests/faults/m2_bulk_vdd.patch ties M2's bulk to vdd in the drawn stage
 and its schematic. The side deck does not follow it, so the row fails.
 
+Figures from CI's run of 7636421 (model bench at each corner, the model against the
+extracted stage):
+
 | Corner | Code | Peak, model (GHz) | Peak, repeater (GHz) | Error | C_X, model (fF) | Im(Y_X)/omega, model (fF) | Im(Y_X)/omega, repeater (fF) |
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 0.547 | 0.560 | -2.4 % | 226.3 | 271.3 | 266.8 |
@@ -146,11 +149,13 @@ capacitance in series with Cc. The fitted Im(Y_X)/omega of either chain sits 20 
 above it, mostly because stage 2's gate-drain capacitance shows through Cc multiplied by
 that stage's gain, and the model's chain carries that as the repeater does. The model reads every peak 2 to 3 % low. The repeater's inductor also
 has a series loss from G's own conductance, which a parallel L, R and C can't carry (design
-notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 52 to 68 %. The
-bench takes about 7 s of one core per corner.
+notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 52 to 68 % (the
+same CI run). The bench took 6.9 s at tt in `signoff sim signoff/kobclk.toml model --corner tt`
+on one core.
 
 `make tuning-table` (outside CI, about 2 minutes on 8 cores) runs model/tuning.tcl through
-signoff sim with signoff/kobclk_tuning.toml at tt, ss and ff, each at 1.08, 1.2 and 1.32 V by
+signoff sim with signoff/kobclk_tuning.toml at tt, ss_hot and ff_cold (the processes tt,
+ss and ff with their passives), each at 1.08, 1.2 and 1.32 V by
 -40, 27 and 105 C, and sweeps all 16 codes with the model; at 1.2 V, 27 C it sweeps the
 transistor chain too. model/tuning_table.tcl writes doc/tuning_table.rst, a generated file
 that names its command, date and revision: peak frequency and gain at 1.25 GHz for every
