@@ -613,11 +613,12 @@ the kit's models takes about 0.36 s, so fewer, larger decks would not gain.
 The model is no faster for an AC table
 --------------------------------------
 
-The tuning table sweeps 16 codes at 27 points. The model's sweeps take 0.31 s a point, 36
-times less than the transistor chain's 11.1 s, but the model's values come from the
-repeater's operating point and from lone device copies at each code, which take 15.6 s a
-point, so the whole model takes 1.44 times the transistor chain's time (make tuning-table
-on revision c973dc6, whose times the tuning table prints). An AC sweep of this repeater is cheap; the
+The tuning table sweeps 16 codes at 27 points. The model's sweeps take 0.34 s a point, 39
+times less than the transistor chain's 13.4 s, but the model's values come from the
+repeater's operating point and from lone device copies at each code, which take 17.2 s a
+point, so the whole model takes 1.31 times the transistor chain's time (make tuning-table
+on revision 940a285, whose times the tuning table prints; the run on c973dc6 gave 1.44
+times, with every peak and gain the same, so the times carry some 10 % of load spread). An AC sweep of this repeater is cheap; the
 model pays off only where its values can be reused, such as transients or a code search,
 and as the equations that say what sets each peak.
 

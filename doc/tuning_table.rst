@@ -2,10 +2,11 @@
    that make tuning-table starts. Edit the generators, not this file. doc/datasheet.rst
    includes it under its heading Tuning table.
 
-Run: ``make tuning-table: signoff sim signoff/kobclk_tuning.toml tuning_table --corner tt,ss,ff --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 -j 8 --out build/tuning`` on 2026-12-24 22:40 UTC, revision c973dc6,
-with the tuned stages extracted from the layout and the other blocks as schematics. Process
-corners are those of the specification's corners (ss with the kit's worst-case passives, ff
-with its best case); supply and temperature are set at each. Peak frequencies and gains
+Run: ``make tuning-table: signoff sim signoff/kobclk_tuning.toml tuning_table --corner tt,ss_hot,ff_cold --at vdd=1.08,1.2,1.32 --at temp=-40,27,105 -j 8 --out build/tuning`` on 2026-12-24 23:22 UTC, revision 940a285,
+with the tuned stages extracted from the layout and the other blocks as schematics. The
+specification's corners tt, ss_hot and ff_cold give the processes tt, ss (with the kit's
+worst-case passives) and ff (with its best case), and --at sets supply and temperature at
+each. Peak frequencies and gains
 are the Verilog-A model's (the datasheet's section Tuning table), from parameters taken at each code
 from the repeater's operating point and lone copies of its devices; the gain is that of
 the chain from the source's pins to the CML output with the next repeater as load. The
@@ -139,13 +140,13 @@ grid's points ran side by side on 8 cores.
 =============================================== ====== ======= ===============
 What                                            Points Seconds Seconds a point
 =============================================== ====== ======= ===============
-model: operating point and lone copies          27     422.3   15.64
-model: AC sweeps of the 16 codes                27     8.3     0.31
-model: both                                     27     430.6   15.95
-transistor chain: operating point and AC sweeps 3      33.3    11.11
+model: operating point and lone copies          27     464.0   17.18
+model: AC sweeps of the 16 codes                27     9.3     0.34
+model: both                                     27     473.2   17.53
+transistor chain: operating point and AC sweeps 3      40.3    13.43
 =============================================== ====== ======= ===============
 
-The model's sweeps are 36 times as fast as the transistor chain's operating point
-and sweeps (0.31 against 11.11 s a point). With the operating point and the lone
-copies that give its values at each code, the model takes 1.44 times the transistor
-chain's time (15.95 against 11.11 s a point).
+The model's sweeps are 39 times as fast as the transistor chain's operating point
+and sweeps (0.34 against 13.43 s a point). With the operating point and the lone
+copies that give its values at each code, the model takes 1.31 times the transistor
+chain's time (17.53 against 13.43 s a point).
