@@ -3,11 +3,17 @@ vdd vdd 0 {vdd}
 
 * tail bias, 35 uA into a diode 1:24 with the tail
 itail vdd vtail 35u
-xdtail vtail vtail 0 0 sg13_lv_nmos w=3.6u l=0.26u ng=1
+xdtail vtail vtail 0 0 sg13_lv_nmos w=14.4u l=1.04u ng=1
 
 * I2 at mid code into a diode the size of one sink
 ii2 vdd vbn2 39u
 xdi2 vbn2 vbn2 0 0 sg13_lv_nmos w=16u l=0.26u ng=8
+
+* Cascode bias from a replica of the cascode at I2, standing on 3.6 kOhm, so that
+* the sink keeps about 0.14 V at every corner (vcas 0.61 V at tt, 0.70 V at ss_cold).
+ivcas vdd vcas 39u
+xdcas vcas vcas ncas 0 sg13_lv_nmos w=16u l=0.13u ng=8
+rdcas ncas 0 3.6k
 
 * Input common mode and M2 gate, near what the repeater's bias block gives at tt.
 * vb follows the supply, as the bias block's vb does (vdd - 0.79 V at tt, ss_hot and ff_cold).
@@ -22,7 +28,7 @@ vsn sn 0 dc 0 ac -0.5
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn outp outn vcm vtail vbn2 vb vdd 0 kobclk_stage
+xdut inp inn outp outn vcm vtail vbn2 vcas vb vdd 0 kobclk_stage
 cloadp outp 0 50f
 cloadn outn 0 50f
 
