@@ -22,31 +22,48 @@ es sc 0 s 0 1
 xm dc gc sc 0 sg13_lv_nmos w={w} l={l} ng={ng}
 .ends
 
+* Four 0.26 um devices in series, judged as one long device
+.subckt lone_stack d g w=1u ng=1
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+xm1 dc gc k1 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+xm2 k1 gc k2 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+xm3 k2 gc k3 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+xm4 k3 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+.ends
+
 * stage 1
-xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=28u l=0.18u ng=14
-xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=28u l=0.18u ng=14
+xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=48u l=0.18u ng=24
+xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=48u l=0.18u ng=24
 xs1m2p xdut.xs1.gap xdut.vb xdut.o1p xdut.o1p lone_pmos w=48u l=0.13u ng=24
 xs1m2n xdut.xs1.gan xdut.vb xdut.o1n xdut.o1n lone_pmos w=48u l=0.13u ng=24
-xs1msp xdut.xs1.gap xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs1msn xdut.xs1.gan xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=88u l=0.26u ng=22
-xs1mxt xdut.xs1.xs xdut.vbn2 0 lone_nmos w=21u l=0.26u ng=3
+xs1mcp xdut.xs1.gap xdut.vcas xdut.xs1.csp lone_nmos w=32u l=0.5u ng=8
+xs1mcn xdut.xs1.gan xdut.vcas xdut.xs1.csn lone_nmos w=32u l=0.5u ng=8
+xs1msp xdut.xs1.csp xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
+xs1msn xdut.xs1.csn xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
+xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
+xs1mxt xdut.xs1.xs xdut.vbn2 lone_stack w=84u ng=12
 
 * stage 2
-xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=28u l=0.18u ng=14
-xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=28u l=0.18u ng=14
+xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=48u l=0.18u ng=24
+xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=48u l=0.18u ng=24
 xs2m2p xdut.xs2.gap xdut.vb xdut.o2p xdut.o2p lone_pmos w=48u l=0.13u ng=24
 xs2m2n xdut.xs2.gan xdut.vb xdut.o2n xdut.o2n lone_pmos w=48u l=0.13u ng=24
-xs2msp xdut.xs2.gap xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs2msn xdut.xs2.gan xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
-xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=88u l=0.26u ng=22
-xs2mxt xdut.xs2.xs xdut.vbn2 0 lone_nmos w=21u l=0.26u ng=3
+xs2mcp xdut.xs2.gap xdut.vcas xdut.xs2.csp lone_nmos w=32u l=0.5u ng=8
+xs2mcn xdut.xs2.gan xdut.vcas xdut.xs2.csn lone_nmos w=32u l=0.5u ng=8
+xs2msp xdut.xs2.csp xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
+xs2msn xdut.xs2.csn xdut.vbn2 0 lone_nmos w=16u l=0.26u ng=8
+xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
+xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=84u ng=12
 
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30
 xbmsr xdut.vb xdut.vbn2 0 lone_nmos w=4u l=0.26u ng=2
-xbmx xdut.xb.xm xdut.xb.ncore 0 lone_nmos w=39.15u l=1u ng=6
-xbmxc xdut.xb.xr xdut.xb.vncas xdut.xb.xm lone_nmos w=36u l=0.26u ng=6
+
+* DAC diode and vcas replica
+xdmcd xdut.xd.vbn2d xdut.vcas xdut.xd.nd lone_nmos w=32u l=0.5u ng=8
+xdmd xdut.xd.nd xdut.xd.vbn2d 0 lone_nmos w=16u l=0.26u ng=8
+
 
 .control
 set num_threads=1
@@ -54,6 +71,7 @@ let worst = 10
 foreach code 0 8 15
   .include set_code.ctl
   op
+  echo "nodes $code vcas $&v(xdut.vcas) csp $&v(xdut.xs1.csp) gap $&v(xdut.xs1.gap) nd $&v(xdut.xd.nd)"
   foreach copy xs1m1p xs1m1n xs1m2p xs1m2n xs2m1p xs2m1n xs2m2p xs2m2n
     let margin = abs(@n.{$copy}.xm.nsg13_lv_pmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_pmos[vdss])
     echo "margin $code $copy $&margin"
@@ -61,8 +79,16 @@ foreach code 0 8 15
       let worst = margin
     end
   end
-  foreach copy xs1msp xs1msn xs1mt xs1mxt xs2msp xs2msn xs2mt xs2mxt xcmt xbmsr xbmx xbmxc
+  foreach copy xs1mcp xs1mcn xs1msp xs1msn xs1mt xs2mcp xs2mcn xs2msp xs2msn xs2mt xcmt xbmsr xdmcd xdmd
     let margin = abs(@n.{$copy}.xm.nsg13_lv_nmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_nmos[vdss])
+    echo "margin $code $copy $&margin"
+    if margin < worst
+      let worst = margin
+    end
+  end
+  foreach copy xs1mxt xs2mxt
+    * the top device's margin, since the devices under it are in triode by design
+    let margin = abs(@n.{$copy}.xm1.nsg13_lv_nmos[vds]) - abs(@n.{$copy}.xm1.nsg13_lv_nmos[vdss])
     echo "margin $code $copy $&margin"
     if margin < worst
       let worst = margin

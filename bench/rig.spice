@@ -22,8 +22,8 @@ xdut inp inn outp outn d0 d1 d2 d3 iref vdd 0 kobclk
 
 * next repeater's first stage with its own bias and DAC on its own supply, plus route
 irefl vddl irefl 10u
-xload outp outn loadp loadn lvcm1 lvtail lvbn2 lvb vddl 0 kobclk_stage
-xloadd d0 d1 d2 d3 lvbp lvbpc lvbn2 vddl 0 kobclk_dac
+xload outp outn loadp loadn lvcm1 lvtail lvbn2 lvcas lvb vddl 0 kobclk_stage
+xloadd d0 d1 d2 d3 lvbp lvbpc lvbn2 lvcas vddl 0 kobclk_dac
 xloadb irefl lvbn2 lvtail lvtailc lvcm1 lvcm2 lvcmc lvb lvbp lvbpc vddl 0 kobclk_bias
 cwop outp 0 50f
 cwon outn 0 50f

@@ -23,8 +23,8 @@ rclkn clkn refinn 50
 * kobclk's bias nor the rig's load.
 xrefp refinp refp vdd 0 ref_chain
 xrefn refinn refn vdd 0 ref_chain
-xrefload refp refn refloadp refloadn rvcm1 rvtail rvbn2 rvb vddl 0 kobclk_stage
-xrefd d0 d1 d2 d3 rvbp rvbpc rvbn2 vddl 0 kobclk_dac
+xrefload refp refn refloadp refloadn rvcm1 rvtail rvbn2 rvcas rvb vddl 0 kobclk_stage
+xrefd d0 d1 d2 d3 rvbp rvbpc rvbn2 rvcas vddl 0 kobclk_dac
 xrefb irefr rvbn2 rvtail rvtailc rvcm1 rvcm2 rvcmc rvb rvbp rvbpc vddl 0 kobclk_bias
 irefr vddl irefr 10u
 cwrp refp 0 50f

@@ -2,14 +2,14 @@
 .subckt kobclk inp inn outp outn d0 d1 d2 d3 iref vdd vss
 
 * tuned stages
-xs1 inp inn o1p o1n vcm1 vtail vbn2 vb vdd vss kobclk_stage
-xs2 o1p o1n o2p o2n vcm2 vtail vbn2 vb vdd vss kobclk_stage
+xs1 inp inn o1p o1n vcm1 vtail vbn2 vcas vb vdd vss kobclk_stage
+xs2 o1p o1n o2p o2n vcm2 vtail vbn2 vcas vb vdd vss kobclk_stage
 
 * output buffer
 xc o2p o2n outp outn vcmc vtailc vdd vss kobclk_cml
 
 * tuning DAC and bias
-xd d0 d1 d2 d3 vbp vbpc vbn2 vdd vss kobclk_dac
+xd d0 d1 d2 d3 vbp vbpc vbn2 vcas vdd vss kobclk_dac
 xb iref vbn2 vtail vtailc vcm1 vcm2 vcmc vb vbp vbpc vdd vss kobclk_bias
 
 * M2 well junctions
