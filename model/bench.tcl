@@ -144,7 +144,7 @@ proc bench::circuit {netlist} {
         set passives [dict create \
             cc [list [mapped [passive $stage cap_cmim {inn gn}] $map] [list [dict get $map gn] 1]] \
             rb [list [mapped [passive $stage rppd {gn vcm}] $map] [list [dict get $map gn] 1]] \
-            cg [list [mapped [passive $stage cap_cmim {gap vss}] $map] [list [dict get $map gap] 1]] \
+            cg [list [mapped [passive $stage cap_cmim {gap vdd}] $map] [list [dict get $map gap] 1]] \
             rsh [list [mapped [passive $stage rppd {outp outn}] $map] [list [dict get $map outp] 1 [dict get $map outn] -1]]]
         dict set blocks $name [dict create map $map devices $devices passives $passives]
         foreach element [dict get $stage elements] {
@@ -511,7 +511,7 @@ proc bench::stage_params {circuit side block} {
             cx [expr {$cx_total + [dict get $inductor dc] - $cp - $cgx}] \
             lp [dict get $inductor lp] rp [dict get $inductor rp] cp $cp imax [expr {abs([dict get $m1 ids])}] \
             rsh [expr {2.0 / [dict get $passives rsh g]}] \
-            gmx [dict get $cross gm] ix [dict get $devices cross_tail op ids] \
+            gmx [dict get $cross gm] ix [dict get $devices {cross_tail 1} op ids] \
             cx_total [expr {$cx_total + [dict get $inductor dc]}] cg_total $cg_total cxg $cxg \
             gm1 [dict get $m1 gm] gm2 [dict get $m2 gm] gmbs2 [dict get $m2 gmb]]
     }

@@ -47,7 +47,8 @@ proc kobmodel::read_netlist {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        set line [string trim $line]
+        # Magic marks floating nets with an inline comment (C140 a b 22f $ **FLOATING).
+        set line [string trim [regsub {\s[$;].*$} $line ""]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
@@ -191,11 +192,14 @@ proc kobmodel::port_map {circuits element} {
 # Stage devices
 
 # MOS devices of the stage by role and side (p for outp, n for outn). The roles
-# are found from the nets alone, because extraction renumbers the devices.
+# are found from the nets alone, because extraction renumbers the devices and
+# names the inner nets of the sink and the cross tail as it likes. The cross
+# tail is a series stack, {cross_tail 1} at xs down to the one on vss.
 proc kobmodel::stage_devices {circuit} {
     variable mos_models
     set sides {outp p outn n gap p gan n gn p gp n}
     set roles [dict create]
+    set pending {}
     foreach element [dict get $circuit elements] {
         if {[dict get $element kind] ne "x" || [dict get $element model] ni $mos_models} {
             continue
@@ -216,32 +220,92 @@ proc kobmodel::stage_devices {circuit} {
         } elseif {!$pmos && $g in {gp gn}} {
             set role pair
             set side [dict get $sides $g]
-        } elseif {!$pmos && $g eq "vbn2" && ("gap" in $ends || "gan" in $ends)} {
-            set role sink
+        } elseif {!$pmos && $g eq "vcas" && ("gap" in $ends || "gan" in $ends)} {
+            set role cascode
             set side [expr {"gap" in $ends ? "p" : "n"}]
         } elseif {!$pmos && $g in {outp outn} && "xs" in $ends} {
             set role cross
             set side [expr {"outp" in $ends ? "p" : "n"}]
-        } elseif {!$pmos && $g eq "vbn2" && "xs" in $ends} {
-            set role cross_tail
+        } elseif {!$pmos && $g eq "vbn2"} {
+            lappend pending $element
+            continue
         } elseif {!$pmos && $g eq "vtail"} {
             set role tail
         }
-        if {$role eq "" || ($role in {m1 m2 pair sink cross} && $side eq "")} {
-            error "device [dict get $element name] ([join [dict get $element nodes]]) has no role in the stage"
-        }
-        set key [string trim "$role $side"]
-        if {[dict exists $roles $key]} {
-            error "two devices take the role $key: [dict get $roles $key name] and [dict get $element name]"
-        }
-        dict set roles $key $element
+        set roles [take_role $roles $element $role $side]
     }
-    foreach key {{m1 p} {m1 n} {m2 p} {m2 n} {pair p} {pair n} {sink p} {sink n} {cross p} {cross n} tail cross_tail} {
+
+    # sinks below the cascodes
+    foreach side {p n} g {gap gan} {
+        if {![dict exists $roles [list cascode $side]]} {
+            continue
+        }
+        set ends [channel_ends [dict get $roles [list cascode $side]]]
+        set inner [lindex [lsearch -all -inline -not -exact $ends $g] 0]
+        if {$inner in {"" vss}} {
+            continue
+        }
+        foreach element $pending {
+            set ends [channel_ends $element]
+            if {$inner in $ends && "vss" in $ends} {
+                set roles [take_role $roles $element sink $side]
+                set pending [lsearch -all -inline -not -exact $pending $element]
+            }
+        }
+    }
+
+    # cross tail, from xs down to vss
+    set net xs
+    set index 0
+    while {$net ne "vss"} {
+        set below {}
+        foreach element $pending {
+            if {$net in [channel_ends $element]} {
+                lappend below $element
+            }
+        }
+        if {![llength $below]} {
+            break
+        }
+        if {[llength $below] > 1} {
+            error "the cross tail branches at $net: [join [lmap element $below {dict get $element name}] {, }]"
+        }
+        set element [lindex $below 0]
+        set roles [take_role $roles $element cross_tail [incr index]]
+        set pending [lsearch -all -inline -not -exact $pending $element]
+        lassign [dict get $element nodes] d g s b
+        set net [expr {$d eq $net ? $s : $d}]
+    }
+    if {$index && $net ne "vss"} {
+        error "the cross tail ends on $net, not on vss"
+    }
+
+    foreach element $pending {
+        set roles [take_role $roles $element "" ""]
+    }
+    foreach key {{m1 p} {m1 n} {m2 p} {m2 n} {pair p} {pair n} {cascode p} {cascode n} {sink p} {sink n}
+            {cross p} {cross n} tail {cross_tail 1}} {
         if {![dict exists $roles $key]} {
             error "the stage has no device for $key"
         }
     }
     return $roles
+}
+
+proc kobmodel::channel_ends {element} {
+    lassign [dict get $element nodes] d g s
+    list $d $s
+}
+
+proc kobmodel::take_role {roles element role side} {
+    if {$role eq "" || ($role ni {tail cross_tail} && $side eq "")} {
+        error "device [dict get $element name] ([join [dict get $element nodes]]) has no role in the stage"
+    }
+    set key [string trim "$role $side"]
+    if {[dict exists $roles $key]} {
+        error "two devices take the role $key: [dict get $roles $key name] and [dict get $element name]"
+    }
+    dict set roles $key $element
 }
 
 # A MOS line in its usual orientation (NMOS drain above its source, PMOS below),

@@ -37,7 +37,7 @@ test netlist-1 {continuation lines join their card} -body {
     set stage [kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_stage]
     set m1 [lindex [dict get $stage elements] 0]
     list [dict get $m1 nodes] [dict get $m1 model] [dict get $m1 params]
-} -result {{vdd gap outp vdd} sg13_lv_pmos {w 2e-06 l 1.8e-07 ad 3.8e-13 as 4.22857e-13 m 14}}
+} -result {{vdd gap outp vdd} sg13_lv_pmos {w 2e-06 l 1.8e-07 ad 3.8e-13 as 4.22857e-13 m 20}}
 
 test netlist-2 {a missing file fails} -body {
     kobmodel::read_netlist [file join $cases absent.spice]
@@ -55,27 +55,55 @@ test netlist-5 {a missing subcircuit is named} -body {
     kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_cml
 } -returnCodes error -match glob -result {no subcircuit kobclk_cml *}
 
+test netlist-6 {an inline comment ends its card} -body {
+    set stage [kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_stage]
+    set c4 [lindex [dict get $stage elements] end]
+    list [dict get $c4 nodes] [near [dict get $c4 value] 22.0554e-15]
+} -result {{a_240_798# vss} ok}
+
 # Devices of the stage
 
 test devices-1 {roles come from the nets of renumbered devices} -body {
     set roles [kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_stage]]
-    lmap key {{m1 p} {m1 n} {m2 p} {m2 n} {pair p} {pair n} {sink p} {sink n} {cross p} {cross n} tail cross_tail} {
+    lmap key {{m1 p} {m1 n} {m2 p} {m2 n} {pair p} {pair n} {cross p} {cross n} tail} {
         dict get $roles $key name
     }
-} -result {XM0 XM3 XM8 XM1 XM2 XM6 XM4 XM5 XM11 XM12 XM7 XM9}
+} -result {XM0 XM3 XM8 XM1 XM2 XM6 XM11 XM12 XM7}
 
-test devices-2 {a missing device fails} -body {
+test devices-2 {each sink is found below its cascode, whatever its inner net is called} -body {
+    set roles [kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_stage]]
+    lmap key {{cascode p} {cascode n} {sink p} {sink n}} {
+        dict get $roles $key name
+    }
+} -result {XM4 XM5 XM13 XM14}
+
+test devices-3 {the cross tail is one stack, numbered from xs down to vss} -body {
+    set roles [kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases stage.spice]] kobclk_stage]]
+    list [lmap key {{cross_tail 1} {cross_tail 2} {cross_tail 3} {cross_tail 4}} {
+        dict get $roles $key name
+    }] [dict exists $roles {cross_tail 5}] [dict size $roles]
+} -result {{XM16 XM9 XM17 XM15} 0 17}
+
+test devices-4 {a missing device fails} -body {
     kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases nocross.spice]] kobclk_stage]
 } -returnCodes error -result {the stage has no device for cross n}
 
-test devices-3 {a lone copy turns to its working orientation, junctions with it} -body {
+test devices-5 {a device that takes no role fails} -body {
+    kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases stray.spice]] kobclk_stage]
+} -returnCodes error -result {device XM18 (outp vbn2 vss vss) has no role in the stage}
+
+test devices-6 {a cross tail that branches fails} -body {
+    kobmodel::stage_devices [kobmodel::subckt [kobmodel::read_netlist [file join $cases branched.spice]] kobclk_stage]
+} -returnCodes error -result {the cross tail branches at a_n3432_798#: XM9, XM18}
+
+test devices-7 {a lone copy turns to its working orientation, junctions with it} -body {
     set element [dict create name XM0 model sg13_lv_pmos nodes {vdd gap outp vdd} \
         params {w 2e-06 ad 3.8e-13 as 4.22857e-13}]
     set turned [kobmodel::orient $element {vdd 1.2 gap 0.5 outp 0.82}]
     list [dict get $turned nodes] [dict get $turned params ad] [dict get $turned params as]
 } -result {{outp gap vdd vdd} 4.22857e-13 3.8e-13}
 
-test devices-4 {a net without a voltage fails} -body {
+test devices-8 {a net without a voltage fails} -body {
     set element [dict create name XM0 model sg13_lv_pmos nodes {vdd gap outp vdd} params {}]
     kobmodel::orient $element {vdd 1.2 gap 0.5}
 } -returnCodes error -result {no voltage for net outp of XM0}
