@@ -104,15 +104,20 @@ at codes 0, 8 and 15, and reads the operating point from net voltages only, beca
 extraction renumbers the devices. A side deck rebuilds lone copies of every device of
 both stages, the load stage and the CML at those voltages, from the very lines of the
 netlist that signoff simulates. M2's copy keeps its bulk on its source, as drawn.
+The roles come from the nets too. Each I2 sink sits behind its cascode, so only the
+cascode's drain is counted at G and the sink's drain stays at csp or csn. C_G goes to vdd,
+which is an AC ground for the model as vss is. The cross tail's four devices in series are
+found as one stack from xs down to vss, each is copied at its own inner voltages, and the
+top one gives the tail current.
 
 | Value | Source |
 |---|---|
 | gm1, gds1, imax | lone M1 |
 | gm2, gds2, gmbs2 | lone M2, bulk on its source |
-| C_G, C_XG | op-point capacitances of M1's gate, M2's drain and the sink's drain, C_G's MIM (lone copy, AC at 1.25 GHz) and the extracted C elements on G |
+| C_G, C_XG | op-point capacitances of M1's gate, M2's drain and the cascode's drain, C_G's MIM (lone copy, AC at 1.25 GHz) and the extracted C elements on G |
 | C at X | op-point capacitances of M1, M2, the pair and both cross-pair devices on X, M2's well junction (lone ddnwpsub, AC), Rsh's own capacitance, the extracted C elements and the top's wire load on X |
 | pair gm, C_in, C_gX, I_tail | lone pair device and tail |
-| cross pair gm, tail current | lone cross device and cross tail |
+| cross pair gm, tail current | lone cross device and the top device of the cross tail |
 | Rsh, Rb, Cc | lone rppd and MIM copies, AC at 1.25 GHz |
 | CML gm, gmb, gds, C_gs, C_gd, I_tail, RL, Rd | lone CML pair, tail and rppd copies |
 
@@ -126,31 +131,31 @@ went into the model. tests/model.test holds the calculation to a case worked by 
 The planted fault tests/faults/m2_bulk_vdd.patch ties M2's bulk to vdd in the drawn stage
 and its schematic. The side deck does not follow it, so the row fails.
 
-Figures from CI's run of 7636421 (model bench at each corner, the model against the
-extracted stage):
+Figures from `signoff sim signoff/kobclk.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`
+on 910b57c (model bench at each corner, the model against the extracted stage):
 
 | Corner | Code | Peak, model (GHz) | Peak, repeater (GHz) | Error | C_X, model (fF) | Im(Y_X)/omega, model (fF) | Im(Y_X)/omega, repeater (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.547 | 0.560 | -2.4 % | 226.3 | 271.3 | 266.8 |
-| tt | 8 | 1.515 | 1.553 | -2.5 % | 229.6 | 265.6 | 256.8 |
-| tt | 15 | 1.912 | 1.963 | -2.6 % | 231.0 | 263.0 | 252.0 |
-| ss_hot | 0 | 0.438 | 0.451 | -3.0 % | 227.8 | 272.7 | 268.1 |
-| ss_hot | 8 | 1.231 | 1.268 | -2.9 % | 230.5 | 268.7 | 258.9 |
-| ss_hot | 15 | 1.573 | 1.621 | -3.0 % | 231.9 | 265.9 | 254.4 |
-| ss_cold | 0 | 0.396 | 0.405 | -2.3 % | 226.0 | 271.3 | 267.0 |
-| ss_cold | 8 | 1.181 | 1.207 | -2.2 % | 229.1 | 264.7 | 256.8 |
-| ss_cold | 15 | 1.522 | 1.558 | -2.3 % | 230.5 | 261.3 | 252.0 |
-| ff_cold | 0 | 0.686 | 0.700 | -2.0 % | 225.5 | 269.5 | 265.1 |
-| ff_cold | 8 | 1.861 | 1.902 | -2.2 % | 229.6 | 262.6 | 254.5 |
-| ff_cold | 15 | 2.324 | 2.380 | -2.3 % | 231.1 | 259.9 | 250.4 |
+| tt | 0 | 0.400 | 0.406 | -1.3 % | 234.6 | 277.0 | 272.1 |
+| tt | 8 | 1.253 | 1.267 | -1.1 % | 237.8 | 274.5 | 268.0 |
+| tt | 15 | 1.645 | 1.665 | -1.2 % | 239.4 | 272.1 | 265.2 |
+| ss_hot | 0 | 0.347 | 0.352 | -1.3 % | 236.5 | 278.9 | 273.9 |
+| ss_hot | 8 | 1.090 | 1.103 | -1.1 % | 239.3 | 277.5 | 270.6 |
+| ss_hot | 15 | 1.441 | 1.458 | -1.2 % | 240.8 | 275.3 | 267.6 |
+| ss_cold | 0 | 0.311 | 0.315 | -1.3 % | 234.5 | 275.1 | 270.4 |
+| ss_cold | 8 | 0.980 | 0.991 | -1.1 % | 237.7 | 274.7 | 268.2 |
+| ss_cold | 15 | 1.291 | 1.306 | -1.1 % | 239.2 | 272.0 | 264.9 |
+| ff_cold | 0 | 0.465 | 0.471 | -1.3 % | 233.3 | 274.8 | 269.7 |
+| ff_cold | 8 | 1.443 | 1.460 | -1.2 % | 237.2 | 271.8 | 265.3 |
+| ff_cold | 15 | 1.882 | 1.905 | -1.2 % | 239.0 | 269.2 | 262.5 |
 
 The model's C_X is the sum of its values, with stage 2's input taken as its gate
 capacitance in series with Cc. The fitted Im(Y_X)/omega of either chain sits 20 to 45 fF
 above it, mostly because stage 2's gate-drain capacitance shows through Cc multiplied by
-that stage's gain, and the model's chain carries that as the repeater does. The model reads every peak 2 to 3 % low. The repeater's inductor also
+that stage's gain, and the model's chain carries that as the repeater does. The model reads every peak 1.1 to 1.3 % low. The repeater's inductor also
 has a series loss from G's own conductance, which a parallel L, R and C can't carry (design
-notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 52 to 68 % (the
-same CI run). The bench took 6.9 s at tt in `signoff sim signoff/kobclk.toml model --corner tt`
+notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 61 to 78 % (the
+same command on a copy with the patch applied). The bench took 7.5 s at tt in `signoff sim signoff/kobclk.toml model --corner tt`
 on one core.
 
 `make tuning-table` (outside CI, about 2 minutes on 8 cores) runs model/tuning.tcl through
