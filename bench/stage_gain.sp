@@ -7,12 +7,12 @@ xdtail vtail vtail 0 0 sg13_lv_nmos w=14.4u l=1.04u ng=1
 
 * I2 at mid code into a diode the size of one sink
 ii2 vdd vbn2 39u
-xdi2 vbn2 vbn2 0 0 sg13_lv_nmos w=16u l=0.26u ng=8
+xdi2 vbn2 vbn2 0 0 sg13_lv_nmos w=20u l=0.26u ng=8
 
 * Cascode bias from a replica of the cascode at I2, standing on 3.6 kOhm, so that
-* the sink keeps about 0.14 V at every corner (vcas 0.61 V at tt, 0.70 V at ss_cold).
+* the sink keeps about 0.14 V of VDS.
 ivcas vdd vcas 39u
-xdcas vcas vcas ncas 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xdcas vcas vcas ncas 0 sg13_lv_nmos w=28u l=0.26u ng=8
 rdcas ncas 0 3.6k
 
 * Input common mode and M2 gate, near what the repeater's bias block gives at tt.

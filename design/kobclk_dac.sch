@@ -11,7 +11,8 @@ C {ipin.sym} 1720 260 0 0 {name=p_d2 lab=d2}
 C {ipin.sym} 2280 260 0 0 {name=p_d3 lab=d3}
 C {ipin.sym} -300 -300 0 0 {name=p_vbp lab=vbp}
 C {ipin.sym} -300 -260 0 0 {name=p_vbpc lab=vbpc}
-C {opin.sym} 2800 190 0 0 {name=p_vbn2 lab=vbn2}
+C {opin.sym} 2880 320 0 0 {name=p_vbn2 lab=vbn2}
+C {opin.sym} -300 -160 0 0 {name=p_vcas lab=vcas}
 C {iopin.sym} -300 -400 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -300 -220 0 1 {name=p_vss lab=vss}
 
@@ -21,13 +22,15 @@ N 590 -400 1150 -400 {lab=vdd}
 N 1150 -400 1710 -400 {lab=vdd}
 N 1710 -400 2270 -400 {lab=vdd}
 
-N 0 190 460 190 {lab=vbn2}
-N 460 190 1020 190 {lab=vbn2}
-N 1020 190 1580 190 {lab=vbn2}
-N 1580 190 2140 190 {lab=vbn2}
-N 2140 190 2560 190 {lab=vbn2}
-N 2560 190 2620 190 {lab=vbn2}
-N 2620 190 2800 190 {lab=vbn2}
+N 0 190 460 190 {lab=vbn2d}
+N 460 190 1020 190 {lab=vbn2d}
+N 1020 190 1580 190 {lab=vbn2d}
+N 1580 190 2140 190 {lab=vbn2d}
+N 2140 190 2540 190 {lab=vbn2d}
+N 2540 190 2560 190 {lab=vbn2d}
+N 2560 190 2620 190 {lab=vbn2d}
+N 2620 190 2760 190 {lab=vbn2d}
+C {lab_wire.sym} 2700 190 0 0 {name=l_vbn2d lab=vbn2d}
 
 T {base cell} -60 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MS0
@@ -61,7 +64,36 @@ N 0 -200 90 -200 {lab=vdd}
 C {lab_pin.sym} 90 -200 0 1 {name=l_mc0_vdd lab=vdd}
 T {cascode, gm/ID 14.8
 (sg13_lv_pmos l=0.5 table)} 140 -215 0 0 0.2 0.2 {}
-N 0 -170 0 190 {lab=vbn2}
+N 0 -170 0 0 {lab=vcas}
+N 0 0 0 90 {lab=vcas}
+C {lab_wire.sym} 0 -100 0 0 {name=l_vcas lab=vcas}
+N -120 0 0 0 {lab=vcas}
+N -120 0 -120 30 {lab=vcas}
+C {sg13g2_pr/cap_cmim.sym} -120 60 0 0 {name=CV
+model=cap_cmim
+spiceprefix=X
+w=20u
+l=20u
+text_size_5=0}
+N -120 90 -120 120 {lab=vss}
+C {lab_pin.sym} -120 120 0 0 {name=l_cv_vss lab=vss}
+T {0.6 pF holds vcas
+against the cascodes'
+gate-drain coupling} -330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RV
+model=rppd
+spiceprefix=X
+w=0.5u
+l=122u
+b=0
+body=vss
+text_size_3=0}
+N 0 150 0 190 {lab=vbn2d}
+T {base current through Rv: vcas sits
+a core-tracking drop (about 0.2 V)
+above the diode's gate, which puts
+the sinks at VDS,sat plus 50 mV
+from code 0 to 15} 40 60 0 0 0.2 0.2 {}
 
 T {bit 0} 520 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 570 -320 0 0 {name=MS1
@@ -107,7 +139,7 @@ ng=1
 m=1}
 N 460 0 370 0 {lab=vdd}
 C {lab_pin.sym} 370 0 0 0 {name=l_mw1_vdd lab=vdd}
-N 460 30 460 190 {lab=vbn2}
+N 460 30 460 190 {lab=vbn2d}
 T {on when d0 is high, fully
 on so it drops a few mV} 290 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MU1
@@ -200,7 +232,7 @@ ng=1
 m=1}
 N 1020 0 930 0 {lab=vdd}
 C {lab_pin.sym} 930 0 0 0 {name=l_mw2_vdd lab=vdd}
-N 1020 30 1020 190 {lab=vbn2}
+N 1020 30 1020 190 {lab=vbn2d}
 T {steers the cell
 into the diode} 910 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MU2
@@ -293,7 +325,7 @@ ng=1
 m=1}
 N 1580 0 1490 0 {lab=vdd}
 C {lab_pin.sym} 1490 0 0 0 {name=l_mw3_vdd lab=vdd}
-N 1580 30 1580 190 {lab=vbn2}
+N 1580 30 1580 190 {lab=vbn2d}
 T {steers the cell
 into the diode} 1470 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MU3
@@ -386,7 +418,7 @@ ng=2
 m=1}
 N 2140 0 2050 0 {lab=vdd}
 C {lab_pin.sym} 2050 0 0 0 {name=l_mw4_vdd lab=vdd}
-N 2140 30 2140 190 {lab=vbn2}
+N 2140 30 2140 190 {lab=vbn2d}
 T {steers the cell
 into the diode} 2030 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 0 0 0 {name=MU4
@@ -436,17 +468,57 @@ N 2320 60 2320 260 {lab=d3}
 N 2280 260 2320 260 {lab=d3}
 
 T {I2 diode} 2560 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 250 0 0 {name=MD
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 250 0 0 {name=MCD
 model=sg13_lv_nmos
 spiceprefix=X
-w=16u
+w=28u
 l=0.26u
 ng=8
 m=1}
-N 2620 190 2620 220 {lab=vbn2}
-N 2580 250 2560 250 {lab=vbn2}
-N 2560 250 2560 190 {lab=vbn2}
-N 2620 250 2620 280 {lab=vss}
-N 2620 280 2620 300 {lab=vss}
-C {lab_pin.sym} 2620 300 0 1 {name=l_md_vss lab=vss}
-T {same as every I2 sink, so 1:1} 2720 240 0 0 0.2 0.2 {}
+N 2620 190 2620 220 {lab=vbn2d}
+N 2580 250 2560 250 {lab=vcas}
+C {lab_pin.sym} 2560 250 0 0 {name=l_mcd_vcas lab=vcas}
+N 2620 250 2660 250 {lab=vss}
+C {lab_pin.sym} 2660 250 0 1 {name=l_mcd_vss lab=vss}
+T {cascode as in the stage, so the
+diode sits at the sinks' VDS} 2300 290 0 0 0.2 0.2 {}
+N 2620 280 2620 340 {lab=nd}
+C {lab_wire.sym} 2620 310 0 1 {name=l_nd lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 370 0 0 {name=MD
+model=sg13_lv_nmos
+spiceprefix=X
+w=20u
+l=0.26u
+ng=8
+m=1}
+N 2580 370 2540 370 {lab=vbn2d}
+N 2540 370 2540 190 {lab=vbn2d}
+N 2620 370 2620 400 {lab=vss}
+N 2620 400 2620 420 {lab=vss}
+C {lab_pin.sym} 2620 420 0 1 {name=l_md_vss lab=vss}
+T {same as every I2 sink, so 1:1} 2300 400 0 0 0.2 0.2 {}
+
+T {filter to the sinks} 2720 110 0 0 0.3 0.3 {}
+N 2760 190 2760 220 {lab=vbn2d}
+C {sg13g2_pr/rppd.sym} 2760 250 0 0 {name=RF
+model=rppd
+spiceprefix=X
+w=0.5u
+l=12.4u
+b=0
+body=vss
+text_size_3=0}
+N 2760 280 2760 320 {lab=vbn2}
+N 2760 320 2760 350 {lab=vbn2}
+N 2760 320 2880 320 {lab=vbn2}
+C {sg13g2_pr/cap_cmim.sym} 2760 380 0 0 {name=CF
+model=cap_cmim
+spiceprefix=X
+w=36u
+l=36u
+text_size_5=0}
+N 2760 410 2760 440 {lab=vss}
+C {lab_pin.sym} 2760 440 0 0 {name=l_cf_vss lab=vss}
+T {6.5 kOhm and 2 pF, 13 ns: the
+switch gates' kick at code 0
+stays off the sinks and tails} 2800 380 0 0 0.2 0.2 {}

@@ -79,17 +79,18 @@ T {inductor on outn} -820 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -600 0 0 {name=M1N
 model=sg13_lv_pmos
 spiceprefix=X
-w=40u
+w=52u
 l=0.18u
-ng=20
+ng=26
 m=1}
 N -440 -600 -440 -630 {lab=vdd}
 N -440 -630 -440 -660 {lab=vdd}
 N -440 -660 -440 -690 {lab=vdd}
 C {lab_pin.sym} -440 -690 0 0 {name=l_m1n_vdd lab=vdd}
-T {gm/ID 7.7, ID/W 10.5 A/m at 0.42 mA
-(sg13_lv_pmos l=0.18 table)
-L 0.18 for half the gds of 0.13} -820 -760 0 0 0.2 0.2 {}
+T {gm/ID 8.8, ID/W 8.1 A/m at 0.42 mA
+(sg13_lv_pmos l=0.18 table), L 0.18 for
+half the gds of 0.13; 52 um keeps G high
+enough for the cascode at ss, 105 C} -820 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -540 -630 2 0 {name=CGN
 model=cap_cmim
 spiceprefix=X
@@ -126,8 +127,8 @@ C {lab_wire.sym} -550 -420 0 0 {name=l_gan lab=gan}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -340 0 1 {name=MCN
 model=sg13_lv_nmos
 spiceprefix=X
-w=16u
-l=0.13u
+w=28u
+l=0.26u
 ng=8
 m=1}
 N -520 -420 -520 -370 {lab=gan}
@@ -135,7 +136,7 @@ N -480 -340 -460 -340 {lab=vcas}
 C {lab_pin.sym} -460 -340 0 1 {name=l_mcn_vcas lab=vcas}
 N -520 -340 -620 -340 {lab=vss}
 C {lab_pin.sym} -620 -340 0 0 {name=l_mcn_vss lab=vss}
-T {16/0.13 um, 8 fingers
+T {28/0.26 um, 8 fingers, gm/ID 20
 holds the sink's VDS
 while G rides the supply} -900 -380 0 0 0.2 0.2 {}
 N -520 -310 -520 -260 {lab=csn}
@@ -143,7 +144,7 @@ C {lab_wire.sym} -520 -290 3 0 {name=l_csn lab=csn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -230 0 1 {name=MSN
 model=sg13_lv_nmos
 spiceprefix=X
-w=16u
+w=20u
 l=0.26u
 ng=8
 m=1}
@@ -152,7 +153,7 @@ C {lab_pin.sym} -460 -230 0 1 {name=l_msn_vbn2 lab=vbn2}
 N -520 -230 -520 -200 {lab=vss}
 N -520 -200 -520 -170 {lab=vss}
 C {lab_pin.sym} -520 -170 0 0 {name=l_msn_vss lab=vss}
-T {gm/ID 19, ID/W 2.1 A/m at mid code
+T {gm/ID 18.5, ID/W 1.95 A/m at mid code
 (sg13_lv_nmos l=0.26 table)
 1:1 with the DAC diode} -900 -280 0 0 0.2 0.2 {}
 
@@ -160,17 +161,18 @@ T {inductor on outp} 600 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 1 {name=M1P
 model=sg13_lv_pmos
 spiceprefix=X
-w=40u
+w=52u
 l=0.18u
-ng=20
+ng=26
 m=1}
 N 440 -600 440 -630 {lab=vdd}
 N 440 -630 440 -660 {lab=vdd}
 N 440 -660 440 -690 {lab=vdd}
 C {lab_pin.sym} 440 -690 0 1 {name=l_m1p_vdd lab=vdd}
-T {gm/ID 7.7, ID/W 10.5 A/m at 0.42 mA
-(sg13_lv_pmos l=0.18 table)
-L 0.18 for half the gds of 0.13} 600 -760 0 0 0.2 0.2 {}
+T {gm/ID 8.8, ID/W 8.1 A/m at 0.42 mA
+(sg13_lv_pmos l=0.18 table), L 0.18 for
+half the gds of 0.13; 52 um keeps G high
+enough for the cascode at ss, 105 C} 600 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -630 2 1 {name=CGP
 model=cap_cmim
 spiceprefix=X
@@ -207,8 +209,8 @@ C {lab_wire.sym} 570 -420 0 0 {name=l_gap lab=gap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=MCP
 model=sg13_lv_nmos
 spiceprefix=X
-w=16u
-l=0.13u
+w=28u
+l=0.26u
 ng=8
 m=1}
 N 520 -420 520 -370 {lab=gap}
@@ -216,7 +218,7 @@ N 480 -340 460 -340 {lab=vcas}
 C {lab_pin.sym} 460 -340 0 0 {name=l_mcp_vcas lab=vcas}
 N 520 -340 620 -340 {lab=vss}
 C {lab_pin.sym} 620 -340 0 1 {name=l_mcp_vss lab=vss}
-T {16/0.13 um, 8 fingers
+T {28/0.26 um, 8 fingers, gm/ID 20
 holds the sink's VDS
 while G rides the supply} 680 -380 0 0 0.2 0.2 {}
 N 520 -310 520 -260 {lab=csp}
@@ -224,7 +226,7 @@ C {lab_wire.sym} 520 -290 3 0 {name=l_csp lab=csp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -230 0 0 {name=MSP
 model=sg13_lv_nmos
 spiceprefix=X
-w=16u
+w=20u
 l=0.26u
 ng=8
 m=1}
@@ -233,7 +235,7 @@ C {lab_pin.sym} 460 -230 0 0 {name=l_msp_vbn2 lab=vbn2}
 N 520 -230 520 -200 {lab=vss}
 N 520 -200 520 -170 {lab=vss}
 C {lab_pin.sym} 520 -170 0 1 {name=l_msp_vss lab=vss}
-T {gm/ID 19, ID/W 2.1 A/m at mid code
+T {gm/ID 18.5, ID/W 1.95 A/m at mid code
 (sg13_lv_nmos l=0.26 table)
 1:1 with the DAC diode} 620 -280 0 0 0.2 0.2 {}
 
@@ -263,14 +265,14 @@ N 300 -360 300 -70 {lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -300 0 1 {name=MXN
 model=sg13_lv_nmos
 spiceprefix=X
-w=20u
+w=28u
 l=0.13u
 ng=4
 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -300 0 0 {name=MXP
 model=sg13_lv_nmos
 spiceprefix=X
-w=20u
+w=28u
 l=0.13u
 ng=4
 m=1}
@@ -291,11 +293,13 @@ C {lab_pin.sym} 230 -300 0 1 {name=l_mxp_vss lab=vss}
 T {gm/ID 20 at mid code
 (sg13_lv_nmos l=0.13 table)
 weak inversion, so gm follows I2
-as gm2 does} -260 -460 0 0 0.2 0.2 {}
+as gm2 does; 28 um lifts xs
+for the stacked tail} -260 -460 0 0 0.2 0.2 {}
 T {gm/ID 20 at mid code
 (sg13_lv_nmos l=0.13 table)
 weak inversion, so gm follows I2
-as gm2 does} 60 -460 0 0 0.2 0.2 {}
+as gm2 does; 28 um lifts xs
+for the stacked tail} 60 -460 0 0 0.2 0.2 {}
 N -160 -270 -160 -240 {lab=xs}
 N 160 -270 160 -240 {lab=xs}
 N -160 -240 0 -240 {lab=xs}
@@ -306,7 +310,7 @@ C {lab_wire.sym} -80 -240 0 0 {name=l_xs lab=xs}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -190 0 0 {name=MXT1
 model=sg13_lv_nmos
 spiceprefix=X
-w=84u
+w=96u
 l=0.26u
 ng=12
 m=1}
@@ -314,7 +318,7 @@ N 0 -160 0 -140 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -110 0 0 {name=MXT2
 model=sg13_lv_nmos
 spiceprefix=X
-w=84u
+w=96u
 l=0.26u
 ng=12
 m=1}
@@ -322,7 +326,7 @@ N 0 -80 0 -60 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -30 0 0 {name=MXT3
 model=sg13_lv_nmos
 spiceprefix=X
-w=84u
+w=96u
 l=0.26u
 ng=12
 m=1}
@@ -330,7 +334,7 @@ N 0 0 0 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 50 0 0 {name=MXT4
 model=sg13_lv_nmos
 spiceprefix=X
-w=84u
+w=96u
 l=0.26u
 ng=12
 m=1}
@@ -354,7 +358,7 @@ N 110 50 110 80 {lab=vss}
 N 110 80 0 80 {lab=vss}
 N 0 80 0 100 {lab=vss}
 C {lab_pin.sym} 0 100 0 1 {name=l_mxt_vss lab=vss}
-T {84/0.26 um, 12 fingers:
+T {96/0.26 um, 12 fingers:
 four 0.26 um devices
 in series, a long channel
 whose threshold matches

@@ -6,12 +6,12 @@
 set size {
     pair        {w 40   l 0.13 ng 20}
     tail        {w 352  l 1.04 ng 44}
-    M1          {w 40   l 0.18 ng 20}
+    M1          {w 52   l 0.18 ng 26}
     M2          {w 48   l 0.13 ng 24}
-    cascode     {w 16   l 0.13 ng 8}
-    sink        {w 16   l 0.26 ng 8}
-    cross       {w 20   l 0.13 ng 4}
-    cross_tail  {w 84   l 0.26 ng 12 series 4}
+    cascode     {w 28   l 0.26 ng 8}
+    sink        {w 20   l 0.26 ng 8}
+    cross       {w 28   l 0.13 ng 4}
+    cross_tail  {w 96   l 0.26 ng 12 series 4}
     Cc          {w 16.3 l 16.3}
     CG          {w 4    l 4}
     Rb          {w 0.5  l 9.5}
@@ -670,7 +670,9 @@ foreach side {-1 1} {
     set plate_x [expr {$x + $side * ($gate_plate / 2 - 0.5)}]
     set plate_y [expr {$G_y + $gate_plate / 2 - 0.5}]
     stack 3 5 [expr {$plate_x - 0.2}] [expr {$plate_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$plate_y + 0.2}]
-    rect m3 [expr {$side * $vdd_x}] [expr {$plate_y - 0.35}] [expr {$plate_x + $side * 0.3}] $vdd_rail_y2
+    rect m3 [expr {$side * $vdd_x}] [expr {min($plate_y - 0.35, $vdd_rail_y2 - 0.3)}] [expr {$plate_x + $side * 0.3}] $vdd_rail_y2
+    # With a wide M1 the plate's via sits just above the rail, so a strap joins them.
+    rect m3 [expr {$plate_x - 0.3}] [expr {$vdd_rail_y1 + 0.1}] [expr {$plate_x + 0.3}] [expr {max($plate_y + 0.35, $vdd_rail_y2)}]
 }
 
 # Rails with their tie strips, and the vss straps at the edges
