@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] kobmeas.tcl]
 
 kobmeas::run {
-    lassign [kobmeas::options $argv {-dir "" -codes 16 -f0 1.25e9}] options rest
+    lassign [kobmeas::options $argv {-dir "" -codes 16 -f0 1.25e9 -supplies none}] options rest
     if {[llength $rest]} {
         error "unexpected argument [lindex $rest 0]"
     }
@@ -59,6 +59,32 @@ kobmeas::run {
         centring_pct [expr {100.0 * abs($best_fpeak / $f0 - 1.0)}]]
     if {[llength $rises]} {
         lappend figures fpeak_rise_min_pct [lindex [kobmeas::worst $rises min] 0]
+    }
+
+    # best code's peak at both supply ends, as a change per volt of the mean
+    set supplies [dict get $options -supplies]
+    if {$supplies ne "none"} {
+        if {[llength $supplies] != 2} {
+            error "-supplies takes the low and the high supply"
+        }
+        lassign $supplies low high
+        set low [kobmeas::number $low -supplies]
+        set high [kobmeas::number $high -supplies]
+        if {$high <= $low} {
+            error "-supplies must rise: $low $high"
+        }
+        set ends {}
+        foreach end {low high} {
+            set path [file join [dict get $options -dir] ac_supply_$end.txt]
+            set table [kobmeas::read_table $path {frequency gdb}]
+            if {[catch {kobmeas::peak [dict get $table frequency] [dict get $table gdb] 0} peak]} {
+                error "$path: $peak"
+            }
+            lappend ends [dict get $peak fpeak]
+        }
+        lassign $ends f_low f_high
+        lappend figures fpeak_supply_pct_v \
+            [expr {100.0 * ($f_high - $f_low) / (0.5 * ($f_high + $f_low)) / ($high - $low)}]
     }
     set figures
 }

@@ -337,6 +337,37 @@ test meas-5.5 {tuning.tcl fails on a missing code} {
     fails [cli tuning.tcl -dir [file join $scratch codes_flat] -codes 16]
 } failed
 
+# Best code's peak at both supply ends: 1.20 and 1.23 GHz over 0.24 V is
+# 100 * 0.03 / 1.215 / 0.24 = 10.29 %/V, and the sign follows the order.
+foreach {number low high expected} {9 1.20e9 1.23e9 10.288 10 1.23e9 1.20e9 -10.288} {
+    test meas-5.$number "tuning.tcl supply change with the peak at $low then $high" {
+        set dir [file join $scratch supply_$number]
+        write_codes $dir up
+        write_rlc [file join $dir ac_supply_low.txt] $low 2.0
+        write_rlc [file join $dir ac_supply_high.txt] $high 2.0
+        lassign [cli tuning.tcl -dir $dir -codes 16 -supplies {1.08 1.32}] status out
+        list $status [near [dict get [figures $out] fpeak_supply_pct_v] $expected 0.3]
+    } {0 ok}
+}
+
+test meas-5.11 {tuning.tcl fails on a missing supply end} {
+    set dir [file join $scratch supply_missing]
+    write_codes $dir up
+    write_rlc [file join $dir ac_supply_low.txt] 1.2e9 2.0
+    fails [cli tuning.tcl -dir $dir -codes 16 -supplies {1.08 1.32}]
+} failed
+
+test meas-5.12 {tuning.tcl fails on a garbled supply end or supplies} {
+    set dir [file join $scratch supply_garbled]
+    write_codes $dir up
+    write_rlc [file join $dir ac_supply_low.txt] 1.2e9 2.0
+    file copy -force [file join $root tests cases meas garbled.txt] [file join $dir ac_supply_high.txt]
+    set garbled [fails [cli tuning.tcl -dir $dir -codes 16 -supplies {1.08 1.32}]]
+    write_rlc [file join $dir ac_supply_high.txt] 1.2e9 2.0
+    list $garbled [fails [cli tuning.tcl -dir $dir -codes 16 -supplies {1.32 1.08}]] \
+        [fails [cli tuning.tcl -dir $dir -codes 16 -supplies 1.08]]
+} {failed failed failed}
+
 # Zero crossings
 
 test meas-6.1 {crossings interpolate rising and falling edges} {
