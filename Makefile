@@ -4,8 +4,10 @@ BENCHES := tuning swing restore_mid noise ringing duty supply startup startup_co
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+# xschem reads the kit name from the environment
+export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := signoff/kobclk.toml signoff/kobclk_stage.toml
+CONFIGS := signoff/kobclk.toml signoff/kobclk_crossings.toml signoff/kobclk_stage.toml
 CORES ?= $(shell nproc)
 
 .PHONY: all netlists layout extract model layout-picture rules gmid check-gmid unit signoff pending typical plots tuning-table crossings test clean
