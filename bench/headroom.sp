@@ -33,8 +33,8 @@ xm4 k3 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
 .ends
 
 * stage 1
-xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=52u l=0.18u ng=26
-xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=52u l=0.18u ng=26
+xs1m1p xdut.o1p xdut.xs1.gap vdd vdd lone_pmos w=64u l=0.18u ng=32
+xs1m1n xdut.o1n xdut.xs1.gan vdd vdd lone_pmos w=64u l=0.18u ng=32
 xs1m2p xdut.xs1.gap xdut.vb xdut.o1p xdut.o1p lone_pmos w=48u l=0.13u ng=24
 xs1m2n xdut.xs1.gan xdut.vb xdut.o1n xdut.o1n lone_pmos w=48u l=0.13u ng=24
 xs1mcp xdut.xs1.gap xdut.vcas xdut.xs1.csp lone_nmos w=28u l=0.26u ng=8
@@ -42,11 +42,11 @@ xs1mcn xdut.xs1.gan xdut.vcas xdut.xs1.csn lone_nmos w=28u l=0.26u ng=8
 xs1msp xdut.xs1.csp xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs1msn xdut.xs1.csn xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
-xs1mxt xdut.xs1.xs xdut.vbn2 lone_stack w=96u ng=12
+xs1mxt xdut.xs1.xs xdut.vbn2 lone_stack w=128u ng=16
 
 * stage 2
-xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=52u l=0.18u ng=26
-xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=52u l=0.18u ng=26
+xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=64u l=0.18u ng=32
+xs2m1n xdut.o2n xdut.xs2.gan vdd vdd lone_pmos w=64u l=0.18u ng=32
 xs2m2p xdut.xs2.gap xdut.vb xdut.o2p xdut.o2p lone_pmos w=48u l=0.13u ng=24
 xs2m2n xdut.xs2.gan xdut.vb xdut.o2n xdut.o2n lone_pmos w=48u l=0.13u ng=24
 xs2mcp xdut.xs2.gap xdut.vcas xdut.xs2.csp lone_nmos w=28u l=0.26u ng=8
@@ -54,7 +54,7 @@ xs2mcn xdut.xs2.gan xdut.vcas xdut.xs2.csn lone_nmos w=28u l=0.26u ng=8
 xs2msp xdut.xs2.csp xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs2msn xdut.xs2.csn xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
-xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=96u ng=12
+xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=128u ng=16
 
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30

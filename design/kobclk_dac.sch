@@ -99,7 +99,7 @@ T {bit 0} 520 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 570 -320 0 0 {name=MS1
 model=sg13_lv_pmos
 spiceprefix=X
-w=4.4u
+w=4.8u
 l=1u
 ng=1
 m=1}
@@ -107,14 +107,14 @@ N 590 -320 590 -350 {lab=vdd}
 N 590 -350 590 -400 {lab=vdd}
 N 550 -320 520 -320 {lab=vbp}
 C {lab_pin.sym} 520 -320 0 0 {name=l_ms1_vbp lab=vbp}
-T {4.4 units, the LSB} 685 -335 0 0 0.2 0.2 {}
+T {4.8 units, the LSB} 685 -335 0 0 0.2 0.2 {}
 N 590 -290 590 -260 {lab=s1}
 N 590 -260 590 -230 {lab=s1}
 C {lab_pin.sym} 590 -260 0 0 {name=l_s1 lab=s1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 570 -200 0 0 {name=MC1
 model=sg13_lv_pmos
 spiceprefix=X
-w=4.4u
+w=4.8u
 l=0.5u
 ng=1
 m=1}
@@ -192,7 +192,7 @@ T {bit 1} 1080 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1130 -320 0 0 {name=MS2
 model=sg13_lv_pmos
 spiceprefix=X
-w=8.8u
+w=9.6u
 l=1u
 ng=2
 m=1}
@@ -200,14 +200,14 @@ N 1150 -320 1150 -350 {lab=vdd}
 N 1150 -350 1150 -400 {lab=vdd}
 N 1110 -320 1080 -320 {lab=vbp}
 C {lab_pin.sym} 1080 -320 0 0 {name=l_ms2_vbp lab=vbp}
-T {8.8 units} 1245 -335 0 0 0.2 0.2 {}
+T {9.6 units} 1245 -335 0 0 0.2 0.2 {}
 N 1150 -290 1150 -260 {lab=s2}
 N 1150 -260 1150 -230 {lab=s2}
 C {lab_pin.sym} 1150 -260 0 0 {name=l_s2 lab=s2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1130 -200 0 0 {name=MC2
 model=sg13_lv_pmos
 spiceprefix=X
-w=8.8u
+w=9.6u
 l=0.5u
 ng=2
 m=1}
@@ -285,7 +285,7 @@ T {bit 2} 1640 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1690 -320 0 0 {name=MS3
 model=sg13_lv_pmos
 spiceprefix=X
-w=17.6u
+w=19.2u
 l=1u
 ng=4
 m=1}
@@ -293,14 +293,14 @@ N 1710 -320 1710 -350 {lab=vdd}
 N 1710 -350 1710 -400 {lab=vdd}
 N 1670 -320 1640 -320 {lab=vbp}
 C {lab_pin.sym} 1640 -320 0 0 {name=l_ms3_vbp lab=vbp}
-T {17.6 units} 1805 -335 0 0 0.2 0.2 {}
+T {19.2 units} 1805 -335 0 0 0.2 0.2 {}
 N 1710 -290 1710 -260 {lab=s3}
 N 1710 -260 1710 -230 {lab=s3}
 C {lab_pin.sym} 1710 -260 0 0 {name=l_s3 lab=s3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1690 -200 0 0 {name=MC3
 model=sg13_lv_pmos
 spiceprefix=X
-w=17.6u
+w=19.2u
 l=0.5u
 ng=4
 m=1}
@@ -378,7 +378,7 @@ T {bit 3} 2200 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -320 0 0 {name=MS4
 model=sg13_lv_pmos
 spiceprefix=X
-w=35.2u
+w=38.4u
 l=1u
 ng=8
 m=1}
@@ -386,14 +386,14 @@ N 2270 -320 2270 -350 {lab=vdd}
 N 2270 -350 2270 -400 {lab=vdd}
 N 2230 -320 2200 -320 {lab=vbp}
 C {lab_pin.sym} 2200 -320 0 0 {name=l_ms4_vbp lab=vbp}
-T {35.2 units} 2365 -335 0 0 0.2 0.2 {}
+T {38.4 units} 2365 -335 0 0 0.2 0.2 {}
 N 2270 -290 2270 -260 {lab=s4}
 N 2270 -260 2270 -230 {lab=s4}
 C {lab_pin.sym} 2270 -260 0 0 {name=l_s4 lab=s4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 0 {name=MC4
 model=sg13_lv_pmos
 spiceprefix=X
-w=35.2u
+w=38.4u
 l=0.5u
 ng=8
 m=1}

@@ -79,17 +79,17 @@ T {inductor on outn} -820 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -600 0 0 {name=M1N
 model=sg13_lv_pmos
 spiceprefix=X
-w=52u
+w=64u
 l=0.18u
-ng=26
+ng=32
 m=1}
 N -440 -600 -440 -630 {lab=vdd}
 N -440 -630 -440 -660 {lab=vdd}
 N -440 -660 -440 -690 {lab=vdd}
 C {lab_pin.sym} -440 -690 0 0 {name=l_m1n_vdd lab=vdd}
-T {gm/ID 8.8, ID/W 8.1 A/m at 0.42 mA
+T {gm/ID 9.5, ID/W 6.8 A/m at 0.44 mA
 (sg13_lv_pmos l=0.18 table), L 0.18 for
-half the gds of 0.13; 52 um keeps G high
+half the gds of 0.13; 64 um keeps G high
 enough for the cascode at ss, 105 C} -820 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -540 -630 2 0 {name=CGN
 model=cap_cmim
@@ -161,17 +161,17 @@ T {inductor on outp} 600 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 1 {name=M1P
 model=sg13_lv_pmos
 spiceprefix=X
-w=52u
+w=64u
 l=0.18u
-ng=26
+ng=32
 m=1}
 N 440 -600 440 -630 {lab=vdd}
 N 440 -630 440 -660 {lab=vdd}
 N 440 -660 440 -690 {lab=vdd}
 C {lab_pin.sym} 440 -690 0 1 {name=l_m1p_vdd lab=vdd}
-T {gm/ID 8.8, ID/W 8.1 A/m at 0.42 mA
+T {gm/ID 9.5, ID/W 6.8 A/m at 0.44 mA
 (sg13_lv_pmos l=0.18 table), L 0.18 for
-half the gds of 0.13; 52 um keeps G high
+half the gds of 0.13; 64 um keeps G high
 enough for the cascode at ss, 105 C} 600 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 -630 2 1 {name=CGP
 model=cap_cmim
@@ -248,13 +248,13 @@ C {sg13g2_pr/rppd.sym} 0 -540 1 0 {name=RSH
 model=rppd
 spiceprefix=X
 w=0.5u
-l=7.6u
+l=9.2u
 b=0
 body=vss
 text_size_3=0}
 N -300 -540 -30 -540 {lab=outn}
 N 30 -540 300 -540 {lab=outp}
-T {3.9 kOhm, with gm2 compensated
+T {4.7 kOhm, with gm2 compensated
 it sets most of the loss at X} -100 -620 0 0 0.2 0.2 {}
 
 N -300 -540 -300 -360 {lab=outn}
@@ -310,33 +310,33 @@ C {lab_wire.sym} -80 -240 0 0 {name=l_xs lab=xs}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -190 0 0 {name=MXT1
 model=sg13_lv_nmos
 spiceprefix=X
-w=96u
+w=128u
 l=0.26u
-ng=12
+ng=16
 m=1}
 N 0 -160 0 -140 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -110 0 0 {name=MXT2
 model=sg13_lv_nmos
 spiceprefix=X
-w=96u
+w=128u
 l=0.26u
-ng=12
+ng=16
 m=1}
 N 0 -80 0 -60 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -30 0 0 {name=MXT3
 model=sg13_lv_nmos
 spiceprefix=X
-w=96u
+w=128u
 l=0.26u
-ng=12
+ng=16
 m=1}
 N 0 0 0 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 50 0 0 {name=MXT4
 model=sg13_lv_nmos
 spiceprefix=X
-w=96u
+w=128u
 l=0.26u
-ng=12
+ng=16
 m=1}
 N -40 -190 -70 -190 {lab=vbn2}
 N -40 -110 -70 -110 {lab=vbn2}
@@ -358,7 +358,7 @@ N 110 50 110 80 {lab=vss}
 N 110 80 0 80 {lab=vss}
 N 0 80 0 100 {lab=vss}
 C {lab_pin.sym} 0 100 0 1 {name=l_mxt_vss lab=vss}
-T {96/0.26 um, 12 fingers:
+T {128/0.26 um, 16 fingers:
 four 0.26 um devices
 in series, a long channel
 whose threshold matches

@@ -6,16 +6,16 @@
 set size {
     pair        {w 40   l 0.13 ng 20}
     tail        {w 352  l 1.04 ng 44}
-    M1          {w 52   l 0.18 ng 26}
+    M1          {w 64   l 0.18 ng 32}
     M2          {w 48   l 0.13 ng 24}
     cascode     {w 28   l 0.26 ng 8}
     sink        {w 20   l 0.26 ng 8}
     cross       {w 28   l 0.13 ng 4}
-    cross_tail  {w 96   l 0.26 ng 12 series 4}
+    cross_tail  {w 128  l 0.26 ng 16 series 4}
     Cc          {w 16.3 l 16.3}
     CG          {w 4    l 4}
     Rb          {w 0.5  l 9.5}
-    Rsh         {w 0.5  l 7.6}
+    Rsh         {w 0.5  l 9.2}
 }
 
 # Floor plan spacings (um)
