@@ -252,3 +252,199 @@ Checked and found sound by the same reading: no second stable state of the cross
 power-up or any code (its DC loop gain against the inductor's DC conductance is about
 0.02), a positive net conductance at X at every frequency, and supply current at mid code
 inside the limit.
+
+Review of the corners, layout, model and datasheet
+--------------------------------------------------
+
+The landed tree was read as netlists, schematics and waveforms and run on clean clones,
+with benches at points that no configuration held, a spine of seven repeaters and
+knock-out runs of the ripple path in scratch copies. These cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Supply ripple moved the edges 3.68 (tt) to 7.42 (ff_cold) times as far as the
+       four-inverter reference, worst at 300 MHz.
+     - high
+     - The second revision below: cascoded I2 sinks on a vss-referenced vcas, C_G and vb
+       referenced to vdd, bias currents that do not follow the supply, long pair tails.
+     - Row supply_rejection at every corner. Still missed, with its figures and attempts
+       in signoff/pending.
+   * - M2
+     - Gain 11.74 dB at ss, 1.08 V, -40 C with best-case passives.
+     - high
+     - More cross-pair compensation (a 128 um stacked cross tail) and a 4.7 kOhm shunt.
+     - Rows gain_ss_bcs_cold, swing_ss_bcs_cold and function_ss_bcs_cold of
+       signoff/kobclk_crossings.toml.
+   * - M3
+     - Noise on the extracted stage -132.3 dBc/Hz at ss_cold, 0.3 dB from the limit.
+     - medium
+     - Tail current restored to 0.85 mA at tt, which lowers the input-referred noise and
+       the compression together.
+     - Row noise at every corner on the extracted stage. The -133.5 dBc/Hz design target
+       is printed in doc/design_notes.rst against the run.
+   * - M4
+     - Headroom 23.2 mV at ff, 105 C, 1.32 V with worst-case passives, 48.5 mV at 1.08 V,
+       37.3 mV at ss, 105 C, 1.08 V with best-case passives, and 22.1 mV under mismatch at
+       ff, 105 C, 1.08 V. The X drop followed the core's current, not M1's VDS,sat.
+     - high
+     - X is set by a drop made of two PMOS gate-source voltages at M1's length and
+       density, so it follows M1's saturation voltage.
+     - Rows headroom_ff_wcs_hot and headroom_ss_bcs_hot of signoff/kobclk_crossings.toml,
+       headroom_fast_hot and headroom_mismatch_fast_hot.
+   * - M5
+     - The best code's peak moved 60 to 80 %/V of supply at ff, 105 C, so centring read
+       15.3 % at ff, 105 C, 1.32 V and 12.5 % at tt, 105 C, 1.32 V.
+     - high
+     - Cascoded sinks, C_G to vdd and supply-independent bias.
+     - Rows centring_fast_hot, code_room_fast_hot, centring_typical_hot and
+       centring_ff_wcs_hot. The tuning bench prints fpeak_supply_pct_v.
+   * - M6
+     - The README put its results after the model and named tcllib, which nothing uses.
+     - low
+     - Results follow the block diagram, and tcllib is no longer named.
+     - Read.
+
+Review of the second revision
+-----------------------------
+
+Two readers then took the plan of the second revision, by hand calculation, one hunting
+faults in the supply rejection and one in the start-up code search (W1 to W5 belong to
+the search, which is later work).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A cascode under the cross pair's tail has no room at ss_cold, code 15.
+     - high
+     - No cascode there. The tail is a series stack of four 0.26 um devices, a long channel
+       whose threshold matches the 0.26 um DAC diode.
+     - Headroom bench, which holds the stack's top device, at every corner and under
+       mismatch.
+   * - V2
+     - Stage 2's input common mode follows X1 above the Rb Cc corner, so its pair puts the
+       ripple on its tail's drain, and the 0.26 um tail's current moved 45 %/V.
+     - high
+     - Both pair tails are 352/1.04 um.
+     - Row supply_rejection, and row bias_supply (at most 5 %/V for the tail current).
+   * - V3
+     - A fixed vcas cannot serve codes 0 and 15.
+     - medium
+     - vcas is the DAC diode's gate plus the base current through an rppd, so it follows
+       the code and holds the sinks above VDS,sat. The DAC diode sits under a cascode on
+       vcas.
+     - Headroom bench at codes 0, 8 and 15, every corner, both mismatch rows.
+   * - V4
+     - 10 %/V of fpeak over supply already costs 0.48 of the reference at ff_cold, and a
+       static sweep cannot see the 300 MHz paths.
+     - medium
+     - The ripple bench at 300 MHz is the design check, and the tuning bench prints the
+       static figure beside it.
+     - Row supply_rejection, figure fpeak_supply_pct_v.
+   * - V5
+     - At code 0 the DAC's switch gates couple the ripple onto the diode node.
+     - medium
+     - An RC of 6.5 kOhm rppd and 2 pF cap_cmim between the DAC diode and vbn2.
+     - Rows supply_rejection and startup_codes.
+
+Review of the revised stage and bias
+------------------------------------
+
+A fresh reader took the revised stage, DAC and bias before they were built, with the
+operating points of a netlist prototype, by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Every I2 sink sat at its VDS,sat rather than 50 mV above it (for example -19 mV of
+       margin at ss_cold, code 0), and the vcas replica's sink was in triode by design.
+     - high
+     - vcas is taken a fixed, core-tracking drop above the DAC diode's gate (the base
+       current through an rppd), which needs no second copy of the DAC and holds the sinks
+       above VDS,sat at every code.
+     - Headroom bench, every corner and both mismatch rows.
+   * - X2
+     - At ff, 105 C, 1.08 V the sink and cascode need 0.42 to 0.47 V against a G of about
+       0.43 V.
+     - high
+     - A wider M1 raises G. The cascode is 28/0.26 um, so its VDS,sat is low.
+     - Row headroom_fast_hot and headroom_mismatch_fast_hot.
+   * - X3
+     - M2 had almost no margin at ff, 105 C, 1.32 V once M1 was wider.
+     - high
+     - The X drop is made to follow M1's VDS,sat, and the sum of both margins is budgeted.
+     - Rows headroom_fast_hot and headroom_ff_wcs_hot.
+   * - X4
+     - vcas would start up in 360 to 650 ns from a quarter-size feed into 0.6 pF.
+     - high
+     - vcas now hangs on the DAC diode through the rppd, so it follows the diode with a
+       time constant near 50 ns.
+     - Row startup_codes at every corner and at ff, 105 C.
+   * - X5
+     - vb, decoupled to vdd, rises with the supply ramp and its small sink at code 0 pulls
+       it down too slowly.
+     - high
+     - A start-up pulse pulls vb down while the supply rises.
+     - Rows startup and startup_codes.
+   * - X6
+     - The vbn2 RC is about 30 ns with the cross-tail stacks' gates on it.
+     - medium
+     - The filter resistor is 6.5 kOhm.
+     - Row startup_codes.
+   * - X7
+     - The quarter-size vcas replica's middle node slides under mismatch.
+     - medium
+     - Replaced as in X1. Nothing in series with the feed is matched against it.
+     - Row headroom_mismatch.
+   * - X8
+     - A PMOS cascode in the core biased from the core can leave the core stuck at zero
+       current.
+     - medium
+     - The PMOS cascode bias and the start current come from the iref leg.
+     - Rows core_start and slow_ramp.
+   * - X9
+     - I2 follows the supply through the cascode's output conductance, about 14 %/V at tt.
+     - medium
+     - A cascode with a higher gm/gds and sinks 1:1 with the cascoded diode.
+     - Row bias_supply (sink current) and the figure fpeak_supply_pct_v.
+   * - X10
+     - 300 MHz paths left: the cross-tail stack's gate-drain coupling into vbn2, G through
+       the cascode, G into vcas.
+     - medium
+     - Measured by knock-outs on the prototype (doc/design_notes.rst, the ripple path).
+     - Row supply_rejection, still missed and listed in signoff/pending.
+   * - X11
+     - The pair tail carried 751 uA at tt against 0.85 mA as landed.
+     - low
+     - The tail diode is sized for the core's current.
+     - Rows gain and supply.
+   * - X12
+     - A per-device headroom check of the stacked cross tail fails whatever its state.
+     - low
+     - The headroom bench copies the whole stack and holds its top device.
+     - Headroom bench.
+
+Checked and found sound by the same reading: no new feedback loop (the vcas and vb
+replicas and the X drop are open diode and follower paths), the stacked cross tail's room
+at ss_cold, code 15, and the DAC switches' coupling at code 0 through the RC.
