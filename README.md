@@ -11,10 +11,57 @@ sg13_lv MOS only.
            100 ohm diff
  source --/\/\-- inp,inn --||--+-- STAGE 1 --||--+-- STAGE 2 --||--+-- CML --+-- outp,outn --||-- next repeater
                            Cc  Rb(vcm1)        Cc Rb(vcm2)       Cc Rb(vcmc)
-                                 | I2 (vbn2)       | I2
- d3..d0 --> DAC --vbn2-----------+-----------------+
- iref 10 uA --> BIAS (constant-gm core, replicas) --vtail, vtailc, vcm1, vcm2, vcmc, vb, vbp, vbpc
+                                 | I2 sinks under cascodes (vbn2, vcas)
+ d3..d0 --> DAC (cascoded diode, RC) --vbn2, vcas--+-----------------+
+ iref 10 uA --> BIAS (cascoded constant-gm core, replicas) --vtail, vtailc, vcm1, vcm2, vcmc, vb, vbp, vbpc
 ```
+
+## Results
+
+The figures below come from CI's `signoff run signoff/kobclk.toml` on revision 81ec0bc
+(834 s of benches on 8 cores), with the tuned stages extracted from the layout by
+`make extract` and the other blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows
+run at ff, 105 C. CI's run of each revision is the figure of record, and what is not met
+stands in signoff/pending. The datasheet, doc/datasheet.rst, gives minimum, typical and
+maximum for each figure, the supply rejection against the inverter repeater and the plots.
+
+| Row | Limit | tt | Worst | Worst at | View |
+|---|---|---|---|---|---|
+| tuning_low | at most 1 GHz | 0.560 | 0.700 | ff_cold | extracted |
+| tuning_high | at least 1.5 GHz | 1.963 | 1.558 | ss_cold | extracted |
+| gain | at least 12 dB | 13.85 | 12.73 | ss_cold | extracted |
+| rejection | at least 10 dB | 19.7 | 19.0 | ff_cold | extracted |
+| centring | at most 10 % | 3.1 | 9.0 | ss_hot | extracted |
+| code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
+| centring_fast_hot | at most 10 % | | 15.3 | ff, 105 C, 1.32 V | extracted, missed |
+| code_room_fast_hot | codes 2 to 13 | | 1 | ff, 105 C, 1.32 V | extracted, missed |
+| swing | at least 300 mVpp | 454 | 333 | ss_cold | extracted |
+| swing_fast_hot | at least 300 mVpp | | 437 | ff, 105 C, 1.08 V | extracted |
+| function | 0 missed cycles | 0 | 0 | every corner | extracted |
+| function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
+| duty (30 samples) | 47 to 53 % | | 49.25 to 50.49 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -133.6 | -132.3 | ss_cold | extracted |
+| ringing_differential | at most 1 mV | 0.19 | 0.34 | ss_cold | extracted |
+| ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
+| startup | at most 200 ns | 47.0 | 117.4 | ss_cold | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | 107.0 | 181.5 | ss_cold | extracted |
+| startup_codes_fast_hot | at most 200 ns | | 69.4 | ff, 105 C | extracted |
+| supply (code 8) | at most 3.6 mA | 3.34 | | tt only | extracted |
+| headroom | at least 50 mV | 83.0 | 53.8 | ss_hot | extracted |
+| headroom_fast_hot | at least 50 mV | | 53.8 | ff, 105 C, 1.08 V | extracted |
+| headroom_mismatch (30 samples) | at least 50 mV | | 52.2 | ss_cold | extracted |
+| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 22.1 | ff, 105 C, 1.08 V | extracted, missed |
+| monotonic (30 samples) | rise above 0.1 % | | 2.51 | tt | extracted |
+| core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
+| slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
+| supply_rejection | at most 0.5 | 3.68 | 7.33 | ff_cold | extracted, missed |
+| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from CI's run of 7636421 (the same figures as `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model) |
+
+The noise figure is an estimate from a small-signal .noise analysis at the best code,
+referred to the carrier of a transient run, because ngspice has no periodic noise
+analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
+peak gain at mid-code I2 is 6.2 to 7.2 dB extracted.
 
 ## Pins
 
@@ -55,14 +102,15 @@ DAC gives I2 = 3.6 uA + code x 4.4 uA in every sink.
 | Stage device | Size | Why |
 |---|---|---|
 | pair | 40/0.13 um | gm/ID 12.6 at 0.42 mA a side |
-| tail | 88/0.26 um | 0.85 mA, 24 times the bias diode |
-| M1 | 28/0.18 um | VSD,sat under the X drop at ff, 105 C, 1.08 V |
+| tail | 352/1.04 um | 0.85 mA at tt; the long channel keeps its current off the supply |
+| M1 | 64/0.18 um | G high enough for the sink and its cascode at ss, 105 C |
 | M2 | 48/0.13 um, own n-well | weak inversion at every code |
-| I2 sink | 16/0.26 um | 1:1 with the DAC diode |
-| C_G | 24 fF MIM | lowers Q_G and with it M2's and the sink's noise |
-| cross pair | 20/0.13 um | weak inversion, so its gm follows I2 |
-| cross tail | 21/0.26 um | about 2.5 I2 |
-| Rsh | 3.9 kOhm | the loss that is left at X |
+| cascode | 28/0.26 um, gate vcas | holds the sink's VDS while G rides the supply |
+| I2 sink | 20/0.26 um | 1:1 with the DAC diode |
+| C_G | 24 fF MIM to vdd | lowers Q_G, and sits on the rail of M1's source |
+| cross pair | 28/0.13 um | weak inversion, so its gm follows I2 |
+| cross tail | four 128/0.26 um in series | a long channel with the DAC diode's threshold |
+| Rsh | 4.7 kOhm | the loss that is left at X |
 | Cc, Rb | 400 fF, 5 kOhm | Rb Cc 2 ns |
 
 The design choices and every failure met on the way are in doc/design_notes.rst. The
@@ -71,7 +119,7 @@ The crossing runs outside CI are in doc/crossings.rst.
 
 The stage is drawn in Magic by layout/kobclk_stage.tcl with the kit's device generators:
 the pair in common-centroid with dummies, the two inductor halves mirrored about the
-centre line, Rsh on that line and the tail below the pair (86 x 43 um).
+centre line, Rsh on that line, and both tails below the pair (121 x 57 um).
 
 ![kobclk_stage layout](doc/kobclk_stage_layout.png)
 
@@ -166,57 +214,10 @@ transistor chain too. model/tuning_table.tcl writes doc/tuning_table.rst, a gene
 that names its command, date and revision: peak frequency and gain at 1.25 GHz for every
 code and point, the best code, the model against the transistors and the measured times.
 
-## Results
-
-The figures below come from CI's `signoff run signoff/kobclk.toml` on revision 81ec0bc
-(834 s of benches on 8 cores), with the tuned stages extracted from the layout by
-`make extract` and the other blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows
-run at ff, 105 C. CI's run of each revision is the figure of record, and what is not met
-stands in signoff/pending. The datasheet, doc/datasheet.rst, gives minimum, typical and
-maximum for each figure, the supply rejection against the inverter repeater and the plots.
-
-| Row | Limit | tt | Worst | Worst at | View |
-|---|---|---|---|---|---|
-| tuning_low | at most 1 GHz | 0.560 | 0.700 | ff_cold | extracted |
-| tuning_high | at least 1.5 GHz | 1.963 | 1.558 | ss_cold | extracted |
-| gain | at least 12 dB | 13.85 | 12.73 | ss_cold | extracted |
-| rejection | at least 10 dB | 19.7 | 19.0 | ff_cold | extracted |
-| centring | at most 10 % | 3.1 | 9.0 | ss_hot | extracted |
-| code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
-| centring_fast_hot | at most 10 % | | 15.3 | ff, 105 C, 1.32 V | extracted, missed |
-| code_room_fast_hot | codes 2 to 13 | | 1 | ff, 105 C, 1.32 V | extracted, missed |
-| swing | at least 300 mVpp | 454 | 333 | ss_cold | extracted |
-| swing_fast_hot | at least 300 mVpp | | 437 | ff, 105 C, 1.08 V | extracted |
-| function | 0 missed cycles | 0 | 0 | every corner | extracted |
-| function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
-| duty (30 samples) | 47 to 53 % | | 49.25 to 50.49 | tt | extracted |
-| noise (estimate from .noise) | at most -132 dBc/Hz | -133.6 | -132.3 | ss_cold | extracted |
-| ringing_differential | at most 1 mV | 0.19 | 0.34 | ss_cold | extracted |
-| ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
-| startup | at most 200 ns | 47.0 | 117.4 | ss_cold | extracted |
-| startup_codes (codes 0 and 15) | at most 200 ns | 107.0 | 181.5 | ss_cold | extracted |
-| startup_codes_fast_hot | at most 200 ns | | 69.4 | ff, 105 C | extracted |
-| supply (code 8) | at most 3.6 mA | 3.34 | | tt only | extracted |
-| headroom | at least 50 mV | 83.0 | 53.8 | ss_hot | extracted |
-| headroom_fast_hot | at least 50 mV | | 53.8 | ff, 105 C, 1.08 V | extracted |
-| headroom_mismatch (30 samples) | at least 50 mV | | 52.2 | ss_cold | extracted |
-| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 22.1 | ff, 105 C, 1.08 V | extracted, missed |
-| monotonic (30 samples) | rise above 0.1 % | | 2.51 | tt | extracted |
-| core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
-| slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
-| supply_rejection | at most 0.5 | 3.68 | 7.33 | ff_cold | extracted, missed |
-| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from CI's run of 7636421 (the same figures as `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model) |
-
-The noise figure is an estimate from a small-signal .noise analysis at the best code,
-referred to the carrier of a transient run, because ngspice has no periodic noise
-analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
-peak gain at mid-code I2 is 6.2 to 7.2 dB extracted.
-
 ## Use
 
 The project needs ngspice 45, OpenVAF, xschem, Magic, KLayout, a Python with the klayout module (PYTHON_EXE),
-tclsh with tcllib, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. `signoff` is the project's sign-off: the
+tclsh, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`. `signoff` is the project's sign-off: the
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. What is
 not met or not built yet is listed in signoff/pending, which the test run prints.
 
