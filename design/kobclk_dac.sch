@@ -504,7 +504,7 @@ C {sg13g2_pr/rppd.sym} 2760 250 0 0 {name=RF
 model=rppd
 spiceprefix=X
 w=0.5u
-l=12.4u
+l=6.2u
 b=0
 body=vss
 text_size_3=0}
@@ -514,11 +514,12 @@ N 2760 320 2880 320 {lab=vbn2}
 C {sg13g2_pr/cap_cmim.sym} 2760 380 0 0 {name=CF
 model=cap_cmim
 spiceprefix=X
-w=36u
-l=36u
+w=63u
+l=63u
 text_size_5=0}
 N 2760 410 2760 440 {lab=vss}
 C {lab_pin.sym} 2760 440 0 0 {name=l_cf_vss lab=vss}
-T {6.5 kOhm and 2 pF, 13 ns: the
-switch gates' kick at code 0
-stays off the sinks and tails} 2800 380 0 0 0.2 0.2 {}
+T {3.3 kOhm and 6 pF, 20 ns: the
+switch gates' kick at code 0 stays
+off the sinks, and the cross tails'
+gate-drain coupling is divided down} 2800 380 0 0 0.2 0.2 {}

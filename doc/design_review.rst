@@ -358,7 +358,7 @@ the search, which is later work).
    * - V5
      - At code 0 the DAC's switch gates couple the ripple onto the diode node.
      - medium
-     - An RC of 6.5 kOhm rppd and 2 pF cap_cmim between the DAC diode and vbn2.
+     - An RC of 3.3 kOhm rppd and 6 pF cap_cmim between the DAC diode and vbn2 (20 ns).
      - Rows supply_rejection and startup_codes.
 
 Review of the revised stage and bias
@@ -410,7 +410,7 @@ operating points of a netlist prototype, by hand calculation only.
    * - X6
      - The vbn2 RC is about 30 ns with the cross-tail stacks' gates on it.
      - medium
-     - The filter resistor is 6.5 kOhm.
+     - The filter is 3.3 kOhm into 6 pF, so the stacks' gates add little to its 20 ns.
      - Row startup_codes.
    * - X7
      - The quarter-size vcas replica's middle node slides under mismatch.
