@@ -58,7 +58,9 @@ xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=128u ng=16
 
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30
-xbmsr xdut.vb xdut.vbn2 0 lone_nmos w=4u l=0.26u ng=2
+xbmsr xdut.vb xdut.vbn2 xdut.xb.nsr lone_nmos w=8u l=0.26u ng=4
+xbmxa xdut.xb.da xdut.xb.na vdd vdd lone_pmos w=0.6u l=0.18u ng=1
+xbmxsc xdut.xb.da xdut.xb.nsc xdut.xb.nxs lone_nmos w=40u l=0.5u ng=4
 
 * DAC diode and its cascode
 xdmcd xdut.xd.vbn2d xdut.vcas xdut.xd.nd lone_nmos w=28u l=0.26u ng=8
@@ -70,14 +72,14 @@ let worst = 10
 foreach code 0 8 15
   .include set_code.ctl
   op
-  foreach copy xs1m1p xs1m1n xs1m2p xs1m2n xs2m1p xs2m1n xs2m2p xs2m2n
+  foreach copy xs1m1p xs1m1n xs1m2p xs1m2n xs2m1p xs2m1n xs2m2p xs2m2n xbmxa
     let margin = abs(@n.{$copy}.xm.nsg13_lv_pmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_pmos[vdss])
     echo "margin $code $copy $&margin"
     if margin < worst
       let worst = margin
     end
   end
-  foreach copy xs1mcp xs1mcn xs1msp xs1msn xs1mt xs2mcp xs2mcn xs2msp xs2msn xs2mt xcmt xbmsr
+  foreach copy xs1mcp xs1mcn xs1msp xs1msn xs1mt xs2mcp xs2mcn xs2msp xs2msn xs2mt xcmt xbmsr xbmxsc
     let margin = abs(@n.{$copy}.xm.nsg13_lv_nmos[vds]) - abs(@n.{$copy}.xm.nsg13_lv_nmos[vdss])
     echo "margin $code $copy $&margin"
     if margin < worst
