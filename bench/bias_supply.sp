@@ -18,13 +18,11 @@ xm dc gc 0 0 sg13_lv_nmos w={w} l={l} ng={ng}
 eg gc 0 g 0 1
 vd dc 0 {vdrain}
 xm1 dc gc k1 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm2 k1 gc k2 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm3 k2 gc k3 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm4 k3 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+xm2 k1 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
 .ends
 
 xtail xdut.vtail lone_nmos w=352u l=1.04u ng=44 vdrain=0.3
-xcross xdut.vbn2 lone_stack w=128u ng=16 vdrain=0.3
+xcross xdut.vbn2 lone_stack w=64u ng=8 vdrain=0.3
 xsink xdut.vbn2 lone_nmos w=20u l=0.26u ng=8 vdrain=0.15
 xcml xdut.vtailc lone_nmos w=120u l=0.26u ng=30 vdrain=0.3
 

@@ -22,14 +22,12 @@ es sc 0 s 0 1
 xm dc gc sc 0 sg13_lv_nmos w={w} l={l} ng={ng}
 .ends
 
-* Four 0.26 um devices in series, judged as one long device
+* Two 0.26 um devices in series, judged as one long device
 .subckt lone_stack d g w=1u ng=1
 ed dc 0 d 0 1
 eg gc 0 g 0 1
 xm1 dc gc k1 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm2 k1 gc k2 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm3 k2 gc k3 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
-xm4 k3 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
+xm2 k1 gc 0 0 sg13_lv_nmos w={w} l=0.26u ng={ng}
 .ends
 
 * stage 1
@@ -42,7 +40,7 @@ xs1mcn xdut.xs1.gan xdut.vcas xdut.xs1.csn lone_nmos w=28u l=0.26u ng=8
 xs1msp xdut.xs1.csp xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs1msn xdut.xs1.csn xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs1mt xdut.xs1.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
-xs1mxt xdut.xs1.xs xdut.vbn2 lone_stack w=128u ng=16
+xs1mxt xdut.xs1.xs xdut.vbn2 lone_stack w=64u ng=8
 
 * stage 2
 xs2m1p xdut.o2p xdut.xs2.gap vdd vdd lone_pmos w=64u l=0.18u ng=32
@@ -54,7 +52,7 @@ xs2mcn xdut.xs2.gan xdut.vcas xdut.xs2.csn lone_nmos w=28u l=0.26u ng=8
 xs2msp xdut.xs2.csp xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs2msn xdut.xs2.csn xdut.vbn2 0 lone_nmos w=20u l=0.26u ng=8
 xs2mt xdut.xs2.tail xdut.vtail 0 lone_nmos w=352u l=1.04u ng=44
-xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=128u ng=16
+xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=64u ng=8
 
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30

@@ -777,9 +777,9 @@ T {decoupling} 1440 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=DB
 model=sg13_lv_pmos
 spiceprefix=X
-w=10u
+w=6u
 l=3u
-ng=2
+ng=1
 m=1}
 C {lab_pin.sym} 1440 260 0 0 {name=l_db_vb lab=vb}
 N 1480 230 1480 210 {lab=vdd}
@@ -787,8 +787,8 @@ C {lab_pin.sym} 1480 210 0 0 {name=l_db_s lab=vdd}
 N 1480 260 1480 230 {lab=vdd}
 N 1480 290 1480 310 {lab=vdd}
 C {lab_pin.sym} 1480 310 0 0 {name=l_db_d lab=vdd}
-T {vb to vdd, about 0.35 pF,
-over 10x the 20 fF to vss} 1380 340 0 0 0.2 0.2 {}
+T {vb to vdd, about 0.2 pF, ten times
+the 20 fF to vss, and small enough for code 0 to pull down} 1380 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 260 0 0 {name=DP
 model=sg13_lv_pmos
 spiceprefix=X

@@ -36,15 +36,16 @@ T {base cell} -60 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=MS0
 model=sg13_lv_pmos
 spiceprefix=X
-w=3.6u
+w=9u
 l=1u
-ng=1
+ng=2
 m=1}
 N 0 -320 0 -350 {lab=vdd}
 N 0 -350 0 -400 {lab=vdd}
 N -40 -320 -60 -320 {lab=vbp}
 C {lab_pin.sym} -60 -320 0 0 {name=l_ms0_vbp lab=vbp}
-T {3.6 units of 1 uA
+T {9 units of 1 uA: fast enough at code 0
+to charge vbn2 and pull vb down at power-up
 gm/ID 11.5 at 1 A/m
 (sg13_lv_pmos l=1.0 table)
 as the core diode} 100 -355 0 0 0.2 0.2 {}
@@ -54,9 +55,9 @@ C {lab_pin.sym} 0 -260 0 0 {name=l_s0 lab=s0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=MC0
 model=sg13_lv_pmos
 spiceprefix=X
-w=3.6u
+w=9u
 l=0.5u
-ng=1
+ng=2
 m=1}
 N -40 -200 -60 -200 {lab=vbpc}
 C {lab_pin.sym} -60 -200 0 0 {name=l_mc0_vbpc lab=vbpc}
@@ -75,16 +76,17 @@ spiceprefix=X
 w=20u
 l=20u
 text_size_5=0}
-N -120 90 -120 120 {lab=vss}
-C {lab_pin.sym} -120 120 0 0 {name=l_cv_vss lab=vss}
-T {0.6 pF holds vcas
-against the cascodes'
+N -120 90 -120 150 {lab=vbn2d}
+N -120 150 0 150 {lab=vbn2d}
+T {0.6 pF across Rv: vcas
+follows the diode at power-up
+and holds against the cascodes'
 gate-drain coupling} -330 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RV
 model=rppd
 spiceprefix=X
 w=0.5u
-l=122u
+l=49u
 b=0
 body=vss
 text_size_3=0}
@@ -504,7 +506,7 @@ C {sg13g2_pr/rppd.sym} 2760 250 0 0 {name=RF
 model=rppd
 spiceprefix=X
 w=0.5u
-l=6.2u
+l=24.8u
 b=0
 body=vss
 text_size_3=0}
@@ -514,12 +516,11 @@ N 2760 320 2880 320 {lab=vbn2}
 C {sg13g2_pr/cap_cmim.sym} 2760 380 0 0 {name=CF
 model=cap_cmim
 spiceprefix=X
-w=63u
-l=63u
+w=25.5u
+l=25.5u
 text_size_5=0}
 N 2760 410 2760 440 {lab=vss}
 C {lab_pin.sym} 2760 440 0 0 {name=l_cf_vss lab=vss}
-T {3.3 kOhm and 6 pF, 20 ns: the
+T {13 kOhm and 1 pF, 13 ns: the
 switch gates' kick at code 0 stays
-off the sinks, and the cross tails'
-gate-drain coupling is divided down} 2800 380 0 0 0.2 0.2 {}
+off the sinks and tails} 2860 400 0 0 0.2 0.2 {}

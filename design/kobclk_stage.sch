@@ -310,47 +310,26 @@ C {lab_wire.sym} -80 -240 0 0 {name=l_xs lab=xs}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -190 0 0 {name=MXT1
 model=sg13_lv_nmos
 spiceprefix=X
-w=128u
+w=64u
 l=0.26u
-ng=16
+ng=8
 m=1}
 N 0 -160 0 -140 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -110 0 0 {name=MXT2
 model=sg13_lv_nmos
 spiceprefix=X
-w=128u
+w=64u
 l=0.26u
-ng=16
+ng=8
 m=1}
-N 0 -80 0 -60 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -30 0 0 {name=MXT3
-model=sg13_lv_nmos
-spiceprefix=X
-w=128u
-l=0.26u
-ng=16
-m=1}
-N 0 0 0 20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 50 0 0 {name=MXT4
-model=sg13_lv_nmos
-spiceprefix=X
-w=128u
-l=0.26u
-ng=16
-m=1}
+N 0 -80 0 80 {lab=vss}
 N -40 -190 -70 -190 {lab=vbn2}
 N -40 -110 -70 -110 {lab=vbn2}
-N -40 -30 -70 -30 {lab=vbn2}
-N -40 50 -70 50 {lab=vbn2}
 N -70 -190 -70 -110 {lab=vbn2}
-N -70 -110 -70 -30 {lab=vbn2}
-N -70 -30 -70 50 {lab=vbn2}
 N -70 -190 -100 -190 {lab=vbn2}
 C {lab_pin.sym} -100 -190 0 0 {name=l_mxt_vbn2 lab=vbn2}
 N 0 -190 110 -190 {lab=vss}
 N 0 -110 110 -110 {lab=vss}
-N 0 -30 110 -30 {lab=vss}
-N 0 50 110 50 {lab=vss}
 N 110 -190 110 -110 {lab=vss}
 N 110 -110 110 -30 {lab=vss}
 N 110 -30 110 50 {lab=vss}
@@ -358,11 +337,12 @@ N 110 50 110 80 {lab=vss}
 N 110 80 0 80 {lab=vss}
 N 0 80 0 100 {lab=vss}
 C {lab_pin.sym} 0 100 0 1 {name=l_mxt_vss lab=vss}
-T {128/0.26 um, 16 fingers:
-four 0.26 um devices
-in series, a long channel
+T {64/0.26 um, 8 fingers:
+two 0.26 um devices in
+series, a longer channel
 whose threshold matches
-the DAC diode} 125 -170 0 0 0.2 0.2 {}
+the DAC diode, with a quarter
+of the gate area on vbn2} 125 -170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -40 0 0 {name=MP
 model=sg13_lv_nmos

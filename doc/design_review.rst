@@ -447,4 +447,7 @@ operating points of a netlist prototype, by hand calculation only.
 
 Checked and found sound by the same reading: no new feedback loop (the vcas and vb
 replicas and the X drop are open diode and follower paths), the stacked cross tail's room
-at ss_cold, code 15, and the DAC switches' coupling at code 0 through the RC.
+at ss_cold, code 15, and the DAC switches' coupling at code 0 through the RC. The X drop
+as built came after that reading and holds MXA's gate with a follower from its own drain,
+a loop of two devices that the reading did not see. Its phase margin is the row
+drop_loop (at least 45 degrees at every corner and at ff, 105 C).

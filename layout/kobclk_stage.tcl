@@ -11,7 +11,7 @@ set size {
     cascode     {w 28   l 0.26 ng 8}
     sink        {w 20   l 0.26 ng 8}
     cross       {w 28   l 0.13 ng 4}
-    cross_tail  {w 128  l 0.26 ng 16 series 4}
+    cross_tail  {w 64   l 0.26 ng 8 series 2}
     Cc          {w 16.3 l 16.3}
     CG          {w 4    l 4}
     Rb          {w 0.5  l 9.5}
