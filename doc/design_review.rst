@@ -280,7 +280,7 @@ knock-out runs of the ripple path in scratch copies. These cases were found.
    * - M2
      - Gain 11.74 dB at ss, 1.08 V, -40 C with best-case passives.
      - high
-     - More cross-pair compensation (a 128 um stacked cross tail) and a 4.7 kOhm shunt.
+     - A 4.7 kOhm shunt and a wider cross pair (28 um) with its stacked tail.
      - Rows gain_ss_bcs_cold, swing_ss_bcs_cold and function_ss_bcs_cold of
        signoff/kobclk_crossings.toml.
    * - M3
@@ -331,7 +331,7 @@ the search, which is later work).
    * - V1
      - A cascode under the cross pair's tail has no room at ss_cold, code 15.
      - high
-     - No cascode there. The tail is a series stack of four 0.26 um devices, a long channel
+     - No cascode there. The tail is a series stack of two 0.26 um devices, a longer channel
        whose threshold matches the 0.26 um DAC diode.
      - Headroom bench, which holds the stack's top device, at every corner and under
        mismatch.

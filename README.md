@@ -91,13 +91,26 @@ does, and the peak gain now changes by 0.1 to 0.3 dB a code. The best code (the 
 gain at 1.25 GHz) is then the one whose peak sits near 1.25 GHz, which is what the later
 start-up code search needs.
 
-The bias block holds an rppd-referenced constant-gm core that iref starts and keeps
-alive. The core sets the tails and the DAC's unit current, so the pair's gm follows 1/R
-and weak-inversion gm2 stays flat over temperature. Replicas set vcm1, vcm2 and vcmc and
-vb (a narrower copy of M2 at I2/4, from a node held a core-derived drop below vdd).
-The mirror that sets that drop sits under an NMOS cascode biased from iref, so the drop
-no longer follows the supply. The
-DAC gives I2 = 3.6 uA + code x 4.4 uA in every sink.
+Each I2 sink sits under an NMOS cascode whose gate vcas is the DAC diode's gate plus a
+fixed drop (the DAC's base current through an rppd), so the sink keeps its VDS,sat plus
+50 mV at every code while G rides the supply. C_G goes from G to vdd, the rail of M1's
+source, and both pair tails have 1.04 um channels. The cross pair's tail is two 0.26 um
+devices in series, a longer channel whose threshold still matches the 0.26 um DAC
+diode. These are the second revision's rules for supply rejection: every node of the
+inductor is referenced to the rail that its device's source sees, and no current that
+the stage draws follows the supply.
+
+The bias block holds an rppd-referenced constant-gm core that iref starts. Both sides of
+its PMOS mirror and every PMOS copy of it are the same cascoded stack, and its NMOS side
+is cascoded from a diode stacked on the iref diode, so its currents move 3 to 5 %/V over
+the supply instead of 47 %/V. The core sets the tails and the DAC's unit current, so the
+pair's gm follows 1/R and weak-inversion gm2 stays flat over temperature. Replicas set
+vcm1, vcm2 and vcmc. vb is the diode node of a smaller copy of M2 whose source xr sits a
+drop below vdd, and vb is decoupled to vdd. That drop is the VSG of a dense PMOS less the
+VSG of a light one at M1's length, so it follows M1's VDS,sat rather than the core's
+current. The DAC gives I2 = (9 + 4.8 code) units, a unit being about 1 uA of the core
+at tt, into a cascoded diode, and vbn2 reaches the sinks and cross tails through 13 kOhm
+and 1 pF.
 
 | Stage device | Size | Why |
 |---|---|---|
@@ -109,7 +122,7 @@ DAC gives I2 = 3.6 uA + code x 4.4 uA in every sink.
 | I2 sink | 20/0.26 um | 1:1 with the DAC diode |
 | C_G | 24 fF MIM to vdd | lowers Q_G, and sits on the rail of M1's source |
 | cross pair | 28/0.13 um | weak inversion, so its gm follows I2 |
-| cross tail | four 128/0.26 um in series | a long channel with the DAC diode's threshold |
+| cross tail | two 64/0.26 um in series | a longer channel with the DAC diode's threshold |
 | Rsh | 4.7 kOhm | the loss that is left at X |
 | Cc, Rb | 400 fF, 5 kOhm | Rb Cc 2 ns |
 
@@ -154,7 +167,7 @@ both stages, the load stage and the CML at those voltages, from the very lines o
 netlist that signoff simulates. M2's copy keeps its bulk on its source, as drawn.
 The roles come from the nets too. Each I2 sink sits behind its cascode, so only the
 cascode's drain is counted at G and the sink's drain stays at csp or csn. C_G goes to vdd,
-which is an AC ground for the model as vss is. The cross tail's four devices in series are
+which is an AC ground for the model as vss is. The cross tail's devices in series are
 found as one stack from xs down to vss, each is copied at its own inner voltages, and the
 top one gives the tail current.
 
