@@ -646,3 +646,179 @@ are judged once a cycle, so a shift of one or two 0.8 ns cycles is the step's wh
 effect, and the worst corner did not move. A run takes about 160 s on a free core instead
 of about 300 s. The bench now steps at 20 ps; ripple keeps 10 ps, because its figure is
 an edge shift of a few ps.
+
+Second revision: supply rejection
+---------------------------------
+
+The second revision cascodes the I2 sinks on a vss-referenced vcas, moves C_G to vdd,
+gives both pair tails a 1.04 um channel, makes the cross pair's tail a long stack, and
+cascodes the bias block so that its currents do not follow the supply. These notes are
+the failures met while it was built, in the order they were met.
+
+A long cross tail that did not match the DAC
+--------------------------------------------
+
+The plan gave the cross pair's tail a channel near 1 um at the same W/L as the 0.26 um
+DAC diode. In the prototype an 84/1.04 um tail carried 10 times I2 at code 0 and 3.9
+times at code 8 at tt, against about 2.5 times wanted, because the longer channel has a
+lower threshold and the ratio in weak inversion goes as its exponential. The tail is now
+a series stack of 0.26 um devices, which is a longer channel with the diode's threshold.
+Four of them carried 2.0 to 2.6 times I2 at tt and 2.4 to 3.6 times at ss_cold, as the
+single 21/0.26 um tail did. The stack is now two 64 um devices (see Code 0 slow to
+start). The headroom bench holds the stack's top device, because the one under it is in
+triode by design.
+
+A vcas replica that ran away
+----------------------------
+
+vcas first came from a quarter-size copy of the DAC feeding a diode-connected narrow
+cascode over a replica sink. The feed and the replica sink were two current sources in
+series, so their middle node was set by mismatch and output conductance. At ss_cold,
+code 0 it floated up to 0.40 V and vcas to 0.93 V, and through the DAC diode's own
+cascode this raised the diode's VDS, lowered vbn2 and weakened the replica sink further.
+vcas is now the DAC diode's gate voltage plus the DAC's base current through an rppd
+(3.6 units through 0.5/122 um at first, 9 units through 0.5/49 um now). That drop follows the core's current times an rppd, so it tracks
+VDS,sat over process and temperature, and vcas follows the code through the diode's
+VGS. No second copy of the DAC is needed.
+
+The DAC diode's cascode
+-----------------------
+
+The diode's VGS is the only room for its cascode. At ff, 105 C, code 0 the diode's VGS is
+near 0.17 V, so its cascode cannot be saturated there and the diode sits about 40 mV
+below the sinks' VDS. The headroom bench prints both margins but does not hold them. The
+sinks carry a few percent more than the diode at that point, which the tuning rows
+absorb.
+
+Room for the sink and its cascode at ss, 105 C
+----------------------------------------------
+
+With M1 at 40 um the sink and cascode at ss_hot, code 15 had 99 mV between them against
+the 100 mV that two 50 mV margins need, and the cascode read -9 mV. G is vdd less VSG1,
+so only M1 sets it. M1 is now 64 um (52 um was enough until the tail current went back
+to 0.85 mA), the cascode 28/0.26 um (a lower VDS,sat than 16/0.5 um for the same drain
+capacitance) and the sinks 20 um. A wider M1 takes nothing from M1
+and M2 together at fast and hot, because their sum is VSG1 less both VDS,sat, which moved
+by only 6 mV from 44 to 48 um.
+
+Lone copies that no longer matched
+----------------------------------
+
+While the cascode and the sinks were resized, the headroom bench's lone copies were
+changed by pattern, and one pattern caught the sinks as well as the cascodes. The sinks'
+margins then read 20 mV high. The copies are now set by instance name.
+
+The C_G plate's strap
+---------------------
+
+The 52 um M1 moved C_G's plate above the top of the vdd rail, and the strap from the rail
+to the plate became a 0.07 um sliver of Metal3 (M3.a). A vertical strap now joins the
+rail and the plate's via.
+
+The cascoded core still followed the supply
+-------------------------------------------
+
+The landed core moved about 47 %/V. A PMOS cascode on the mirror's output side alone
+left 13 %/V at tt (``ngspice`` on the bias cell alone, vdd swept from 1.08 to 1.32 V).
+Three things were left: the NMOS cascode's gate came from an uncascoded PMOS copy of iref
+and moved 18 mV, that cascode's drain (vbp) follows vdd so its DIBL moved MB's drain by
+10 mV more, and the PMOS mirror's two sides sat at different VSD, one of them near the
+edge of saturation. A constant-gm core divides any such threshold shift by its own small
+drop across RS (about 70 mV), so a millivolt is 1.5 %. Both sides of the PMOS mirror are
+now identical cascoded stacks with the diode taken at the cascode's drain, so their VSD
+match whatever vbpc is, and the NMOS cascode's gate is a second diode stacked on the iref
+diode, which does not move because iref is a current. The bias_supply bench reads 3.3 to
+4.5 %/V over the four corners with the currents held at a fixed drain voltage. Through the
+stages' own output conductance the same currents move more (tt, code 15: pair tail 8,
+sink 11, stacked cross tail 24 and CML tail 14 %/V), which the ripple bench sees.
+
+Knock-outs of the ripple path
+-----------------------------
+
+After the revision the ripple bench at ff_cold read 0.50 ps/mV at 300 MHz on the
+extracted stage against 0.146 for the inverters. Runs on copies, each at ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - 300 MHz (ps/mV)
+     - ripple_ratio
+   * - as built, extracted stage
+     - 0.502
+     - 3.43
+   * - bias and DAC on a clean supply, vb following vdd exactly
+     - 0.452
+     - 3.08
+   * - the same with vb held still
+     - 1.134
+     - 7.74
+   * - as built, schematic stage
+     - 0.365
+     - 2.49
+   * - schematic, cross tails on a filtered line of their own inside the stage (20 kOhm, 1 pF)
+     - 0.300
+     - 2.06
+   * - schematic, 4 pF more on vbn2
+     - 0.327
+     - 2.23
+   * - schematic, C_G doubled to 48 fF
+     - 0.347
+     - 2.39
+
+So the bias now carries about a tenth of the 300 MHz shift, vb must follow vdd (it does,
+through its decoupling), and the rest is the stage itself. Two parts of it were measured
+on an earlier prototype: the cascode's drain capacitance on G (a 16 um cascode in place of
+32 um took 0.25 to 0.20 ps/mV), which holds part of G to vss, and the cross tails' gate
+coupling into vbn2. The extracted stage reads 0.14 ps/mV worse than its schematic, which
+puts G's wiring to the substrate on the same path. The higher Q that the gain rows needed
+(1.5 to 1.86 at tt) stretches every one of these, because the phase moves by the group
+delay times the fractional shift of the resonance.
+
+Code 0 slow to start
+--------------------
+
+With the first revised DAC and bias, startup_codes failed at code 0 at every corner but
+ff, 105 C: the edges still moved 250 ns after the ramp. Two nodes were slewing on the
+code-0 current. vbn2 carried 2 pF of filter and about 2.4 pF of gates from the four
+128 um devices of each cross tail, charged by 3.6 units of base current, and vb, now
+decoupled to vdd by 0.35 pF, was pulled down only by its replica's sink at I2/4. The
+fixes, in the order they were tried: vcas's 0.6 pF now sits across Rv instead of to
+vss, so vcas follows the diode at power-up; the cross tail is two 64 um devices in
+series, a quarter of the gate area; the base cell is 9 units (Rv shrinks to keep the
+same vcas drop); the filter is 13 kOhm into 1 pF (13 ns as before) and vb's
+decoupling is 0.2 pF, still ten times its wire to vss. A stronger start current in the
+core (four times MST) made ss_cold start faster but moved the core's current by a third,
+so it was taken back.
+
+The X drop's follower loop
+--------------------------
+
+The dense PMOS of the X drop (MXA) is not a plain diode, because at 1.08 V its cascoded
+sink had no room under a full VSG. An NMOS follower from its drain holds its gate, which
+lifts the drain by a VGS. That is a loop of two devices, and without the 5x5 um MIM on the
+drain node the operating point rang and did not converge. The loop's phase margin, with
+the loop opened at MXA's gate through 1 MH and driven through 1 F, is 50 to 58 degrees
+at every corner and at ff, 105 C (row drop_loop).
+
+M1 and M2 share one budget at fast and hot
+------------------------------------------
+
+M1's and M2's margins add up to VSG1 less both VDS,sat, whatever the drop, and at ff,
+105 C that sum is only 101 to 110 mV with M1 at 64 um. The drop can split it, but a
+drop that moved 19 mV between 1.08 and 1.32 V (MXB at 0.18 um, whose drain on vss sees
+the whole supply) left M2 at 14 mV at 1.32 V. With MXB at 0.5 um the drop moves 13 mV,
+and MXA at 0.72 um splits the sum into 45 and 59 mV at 1.08 V and 58 and 45 mV at
+1.32 V. A narrower M1 widens the sum but takes G down at ss, 105 C, where the cascode and
+sink then lose their 50 mV (M1 at 56 um left the cascode 36 mV). These three tries are
+the attempts recorded for headroom_fast_hot in signoff/pending.
+
+Gain against Q
+--------------
+
+The wider M1 and the cascodes' drains on G cost gain, and the first full run of the
+revision read 11.27 dB at ff_cold against 12. A 4.7 kOhm shunt (3.9 before) and a wider
+cross pair brought it to 13.2 dB at ff_cold and 12.0 dB at ff, 105 C, 1.08 V, and the
+crossing at ss, 1.08 V, -40 C with best-case passives to 13.27 dB. Q at the best code
+rose from about 1.5 to 1.9 at tt and 2.4 at ss_cold, which the noise row (carrier
+compression) and the ripple bench (group delay) both pay for.
