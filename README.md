@@ -18,50 +18,56 @@ sg13_lv MOS only.
 
 ## Results
 
-The figures below come from CI's `signoff run signoff/kobclk.toml` on revision 81ec0bc
-(834 s of benches on 8 cores), with the tuned stages extracted from the layout by
-`make extract` and the other blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows
-run at ff, 105 C. CI's run of each revision is the figure of record, and what is not met
-stands in signoff/pending. The datasheet, doc/datasheet.rst, gives minimum, typical and
-maximum for each figure, the supply rejection against the inverter repeater and the plots.
+The figures below come from `signoff run signoff/kobclk.toml` and `signoff run
+signoff/kobclk_crossings.toml` on revision b3b5020, run on 8 cores before CI (584 s for
+both), with the tuned stages extracted from the layout by `make extract` and the other
+blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows run at ff, 105 C, and the
+crossing rows at the points named. CI's run of each revision is the figure of record, and
+what is not met stands in signoff/pending with its attempts. The datasheet,
+doc/datasheet.rst, gives the supply rejection against the inverter repeater; its other
+tables are still those of the first revision.
 
 | Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
-| tuning_low | at most 1 GHz | 0.560 | 0.700 | ff_cold | extracted |
-| tuning_high | at least 1.5 GHz | 1.963 | 1.558 | ss_cold | extracted |
-| gain | at least 12 dB | 13.85 | 12.73 | ss_cold | extracted |
-| rejection | at least 10 dB | 19.7 | 19.0 | ff_cold | extracted |
-| centring | at most 10 % | 3.1 | 9.0 | ss_hot | extracted |
-| code_room | codes 2 to 13 | 4 | 2 | ff_cold | extracted |
-| centring_fast_hot | at most 10 % | | 15.3 | ff, 105 C, 1.32 V | extracted, missed |
-| code_room_fast_hot | codes 2 to 13 | | 1 | ff, 105 C, 1.32 V | extracted, missed |
-| swing | at least 300 mVpp | 454 | 333 | ss_cold | extracted |
-| swing_fast_hot | at least 300 mVpp | | 437 | ff, 105 C, 1.08 V | extracted |
+| tuning_low | at most 1 GHz | 0.623 | 0.669 | ff_cold | extracted |
+| tuning_high | at least 1.5 GHz | 1.735 | 1.603 | ss_cold | extracted |
+| gain | at least 12 dB | 13.90 | 13.19 | ff_cold | extracted |
+| gain_fast_hot | at least 12 dB | | 12.02 | ff, 105 C, 1.08 V | extracted |
+| gain_ss_bcs_cold | at least 12 dB | | 13.27 | ss, 1.08 V, -40 C, best-case passives | extracted |
+| rejection | at least 10 dB | 22.5 | 22.3 | ff_cold | extracted |
+| centring | at most 10 % | 1.9 | 4.2 | ss_cold | extracted |
+| centring_fast_hot | at most 10 % | | 4.7 | ff, 105 C, 1.08 V | extracted |
+| centring_typical_hot | at most 10 % | | 4.0 | tt, 105 C, 1.32 V | extracted |
+| code_room | codes 2 to 13 | 6 | 5 | ff_cold | extracted |
+| swing | at least 300 mVpp | 414 | 342 | ss_cold | extracted |
 | function | 0 missed cycles | 0 | 0 | every corner | extracted |
-| function_typical (code 8) | 0 missed cycles | 0 | | tt only | extracted |
-| duty (30 samples) | 47 to 53 % | | 49.25 to 50.49 | tt | extracted |
-| noise (estimate from .noise) | at most -132 dBc/Hz | -133.6 | -132.3 | ss_cold | extracted |
-| ringing_differential | at most 1 mV | 0.19 | 0.34 | ss_cold | extracted |
-| ringing_common_mode | at most 1 mV | 0.08 | 0.15 | ss_hot | extracted |
-| startup | at most 200 ns | 47.0 | 117.4 | ss_cold | extracted |
-| startup_codes (codes 0 and 15) | at most 200 ns | 107.0 | 181.5 | ss_cold | extracted |
-| startup_codes_fast_hot | at most 200 ns | | 69.4 | ff, 105 C | extracted |
-| supply (code 8) | at most 3.6 mA | 3.34 | | tt only | extracted |
-| headroom | at least 50 mV | 83.0 | 53.8 | ss_hot | extracted |
-| headroom_fast_hot | at least 50 mV | | 53.8 | ff, 105 C, 1.08 V | extracted |
-| headroom_mismatch (30 samples) | at least 50 mV | | 52.2 | ss_cold | extracted |
-| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 22.1 | ff, 105 C, 1.08 V | extracted, missed |
-| monotonic (30 samples) | rise above 0.1 % | | 2.51 | tt | extracted |
-| core_start | at most 1000 ns | 111 | 136 | ss_cold | extracted |
-| slow_ramp | at most 2 % | 4e-5 | 1e-4 | ss_hot | extracted |
-| supply_rejection | at most 0.5 | 3.68 | 7.33 | ff_cold | extracted, missed |
-| model_agreement | at most 5 % | 2.58 | 3.04 | ss_hot | model against extracted, from CI's run of 7636421 (the same figures as `signoff sim signoff/kobclk.toml model` at the four corners on the tree that added the model) |
+| duty (30 samples) | 47 to 53 % | | 48.97 to 50.60 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -132.1 | -130.5 | ss_cold | extracted, missed |
+| ringing_differential | at most 1 mV | 0.11 | 0.12 | ss_hot | extracted |
+| ringing_common_mode | at most 1 mV | 0.03 | 0.17 | ss_hot | extracted |
+| startup | at most 200 ns | 87.8 | 146.2 | ss_cold | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | 199.1 | not settled | ss_cold, code 0 | extracted, missed |
+| startup_codes_fast_hot | at most 200 ns | | 133.9 | ff, 105 C | extracted |
+| supply (code 8) | at most 3.6 mA | 3.20 | | tt only | extracted |
+| headroom | at least 50 mV | 60.8 | 50.2 | ss_cold | extracted |
+| headroom_fast_hot | at least 50 mV | | 41.6 | ff, 105 C, 1.32 V | extracted, missed |
+| headroom_mismatch (30 samples) | at least 50 mV | | 43.2 | ss_cold | extracted, missed |
+| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 32.1 | ff, 105 C, 1.08 V | extracted, missed |
+| bias_supply | at most 5 %/V | 3.86 | 4.45 | ss_hot | schematic bias |
+| drop_loop (phase margin) | at least 45 deg | 52.7 | 49.6 | ss_cold | schematic bias |
+| core_start | at most 1000 ns | 172 | 227 | ss_cold | schematic bias |
+| slow_ramp | at most 2 % | 2e-14 | 1.3e-4 | ff_cold | schematic bias |
+| monotonic (30 samples) | rise above 0.1 % | | 2.71 | tt | extracted |
+| supply_rejection | at most 0.5 | 2.07 | 4.23 | ff_cold | extracted, missed |
+| model_agreement | at most 5 % | 0.97 | 1.09 | ff_cold | model against extracted |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
 analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
-peak gain at mid-code I2 is 6.2 to 7.2 dB extracted.
+peak gain at mid-code I2 is 6.3 to 7.4 dB extracted. The tuning bench also prints the best
+code's peak change over the supply (fpeak_supply_pct_v, 11 to 15 %/V at the four corners
+against the plan's budget of 6 %/V).
 
 ## Pins
 
