@@ -95,8 +95,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from transistors, with the two tuned stages extracted from the
-drawn layout and the other blocks as schematics; the model's error against them is the
+The figures of this section are those of the first revision and have not been run
+again on the second. Every figure below is from transistors, with the two tuned stages
+extracted from the drawn layout and the other blocks as schematics; the model's error against them is the
 one row that compares the two. They come, but for that row, from the CI run of
 ``signoff run signoff/kobclk.toml`` on revision 81ec0bc (2026-12-24), at the corners tt
 (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
@@ -224,11 +225,14 @@ Supply rejection
 The ripple bench puts a 20 mV step and a 10 mV sine at 20, 100 and 300 MHz on vdd while
 kobclk restores a 100 mVpp clock at its best code. Beside it, a taper of four sg13_lv
 inverters with fan-out 3 drives the same load from a full-swing clock with 50 ps edges on
-the same supply. The table gives each one's edge shift per mV of ripple from the same CI
-run. The specification's limit is a ratio of at most 0.5 of kobclk's worst to the
-reference's worst, and kobclk does not meet it. Its edges move most at 300 MHz, where the
-stages' own supply reaches the output through M1 and the bias. The attempts so far are
-in the design notes (Supply ripple path and A third attempt at supply ripple).
+the same supply. The table gives each one's edge shift per mV of ripple from the run of
+``signoff run signoff/kobclk.toml`` on revision b3b5020 (the second revision: cascoded
+I2 sinks, C_G to vdd, long pair tails, a cascoded bias and vb decoupled to vdd), with the
+tuned stages extracted. The specification's limit is a ratio of at most 0.5 of kobclk's
+worst to the reference's worst, and kobclk does not meet it, although the ratio fell by
+about 45 % at every corner from the first revision (3.68, 1.63, 2.03 and 7.33). Its edges
+move most at 300 MHz, where the stages themselves, not the bias, carry the shift (design
+notes, Knock-outs of the ripple path).
 
 .. list-table::
    :header-rows: 1
@@ -241,33 +245,33 @@ in the design notes (Supply ripple path and A third attempt at supply ripple).
      - inverters, worst
      - Ratio
    * - tt
-     - 0.63 ps/mV
-     - 0.22 ps/mV
-     - 0.43 ps/mV
-     - 1.01 ps/mV
+     - 0.37 ps/mV
+     - 0.17 ps/mV
+     - 0.25 ps/mV
+     - 0.56 ps/mV
      - 0.27 ps/mV
-     - 3.68
+     - 2.07
    * - ss_hot
-     - 0.57 ps/mV
-     - 0.24 ps/mV
-     - 0.40 ps/mV
-     - 0.87 ps/mV
+     - 0.33 ps/mV
+     - 0.17 ps/mV
+     - 0.22 ps/mV
+     - 0.48 ps/mV
      - 0.53 ps/mV
-     - 1.63
+     - 0.91
    * - ss_cold
-     - 0.87 ps/mV
-     - 0.28 ps/mV
-     - 0.54 ps/mV
-     - 1.38 ps/mV
-     - 0.68 ps/mV
-     - 2.03
-   * - ff_cold
-     - 0.67 ps/mV
-     - 0.19 ps/mV
      - 0.46 ps/mV
-     - 1.10 ps/mV
+     - 0.19 ps/mV
+     - 0.29 ps/mV
+     - 0.69 ps/mV
+     - 0.68 ps/mV
+     - 1.02
+   * - ff_cold
+     - 0.42 ps/mV
+     - 0.19 ps/mV
+     - 0.29 ps/mV
+     - 0.62 ps/mV
      - 0.15 ps/mV
-     - 7.33
+     - 4.23
 
 Tuning table
 ------------
@@ -313,7 +317,8 @@ full commands. The edge-shift plot is at tt.
 Layout
 ------
 
-The tuned stage measures 86 x 43 um. Its pair is common-centroid with dummies, the two
-inductor halves are mirrored about the centre line, and the tail lies below the pair.
+The tuned stage measures 121 x 57 um. Its pair is common-centroid with dummies, the two
+inductor halves (M1, M2 in its own well, the cascode, the sink and C_G) are mirrored
+about the centre line, and both tails lie below the pair.
 
 .. image:: kobclk_stage_layout.png

@@ -288,8 +288,9 @@ knock-out runs of the ripple path in scratch copies. These cases were found.
      - medium
      - Tail current restored to 0.85 mA at tt, which lowers the input-referred noise and
        the compression together.
-     - Row noise at every corner on the extracted stage. The -133.5 dBc/Hz design target
-       is printed in doc/design_notes.rst against the run.
+     - Row noise at every corner on the extracted stage. It reads -130.5 dBc/Hz at
+       ss_cold after the revision, short of the row and of the -133.5 dBc/Hz target, and
+       is listed in signoff/pending with its attempts.
    * - M4
      - Headroom 23.2 mV at ff, 105 C, 1.32 V with worst-case passives, 48.5 mV at 1.08 V,
        37.3 mV at ss, 105 C, 1.08 V with best-case passives, and 22.1 mV under mismatch at
@@ -298,7 +299,8 @@ knock-out runs of the ripple path in scratch copies. These cases were found.
      - X is set by a drop made of two PMOS gate-source voltages at M1's length and
        density, so it follows M1's saturation voltage.
      - Rows headroom_ff_wcs_hot and headroom_ss_bcs_hot of signoff/kobclk_crossings.toml,
-       headroom_fast_hot and headroom_mismatch_fast_hot.
+       headroom_fast_hot and headroom_mismatch_fast_hot. All four are still short of
+       50 mV and listed in signoff/pending.
    * - M5
      - The best code's peak moved 60 to 80 %/V of supply at ff, 105 C, so centring read
        15.3 % at ff, 105 C, 1.32 V and 12.5 % at tt, 105 C, 1.32 V.
@@ -358,7 +360,7 @@ the search, which is later work).
    * - V5
      - At code 0 the DAC's switch gates couple the ripple onto the diode node.
      - medium
-     - An RC of 3.3 kOhm rppd and 6 pF cap_cmim between the DAC diode and vbn2 (20 ns).
+     - An RC of 13 kOhm rppd and 1 pF cap_cmim between the DAC diode and vbn2 (13 ns).
      - Rows supply_rejection and startup_codes.
 
 Review of the revised stage and bias
@@ -383,7 +385,8 @@ operating points of a netlist prototype, by hand calculation only.
      - vcas is taken a fixed, core-tracking drop above the DAC diode's gate (the base
        current through an rppd), which needs no second copy of the DAC and holds the sinks
        above VDS,sat at every code.
-     - Headroom bench, every corner and both mismatch rows.
+     - Headroom bench at every corner (50.2 mV worst). Row headroom_mismatch reads 43.2 mV
+       at ss_cold and is listed in signoff/pending.
    * - X2
      - At ff, 105 C, 1.08 V the sink and cascode need 0.42 to 0.47 V against a G of about
        0.43 V.
@@ -398,19 +401,23 @@ operating points of a netlist prototype, by hand calculation only.
    * - X4
      - vcas would start up in 360 to 650 ns from a quarter-size feed into 0.6 pF.
      - high
-     - vcas now hangs on the DAC diode through the rppd, so it follows the diode with a
-       time constant near 50 ns.
-     - Row startup_codes at every corner and at ff, 105 C.
+     - vcas hangs on the DAC diode through the rppd with its capacitor across it, so it
+       follows the diode at power-up.
+     - Row startup_codes, met but for code 0 at ss_cold, which is listed in
+       signoff/pending.
    * - X5
      - vb, decoupled to vdd, rises with the supply ramp and its small sink at code 0 pulls
        it down too slowly.
      - high
-     - A start-up pulse pulls vb down while the supply rises.
+     - vb's decoupling is 0.2 pF (ten times its wire to vss) and the DAC's base current
+       is 9 units, so code 0 pulls vb down faster. A start-up pulse on vb was tried and
+       dragged xr down.
      - Rows startup and startup_codes.
    * - X6
      - The vbn2 RC is about 30 ns with the cross-tail stacks' gates on it.
      - medium
-     - The filter is 3.3 kOhm into 6 pF, so the stacks' gates add little to its 20 ns.
+     - The filter is 13 kOhm into 1 pF, and the cross tail is two devices, a quarter of
+       the gate area of four.
      - Row startup_codes.
    * - X7
      - The quarter-size vcas replica's middle node slides under mismatch.
