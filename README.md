@@ -65,7 +65,7 @@ tables are still those of the first revision.
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
 analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
-peak gain at mid-code I2 is 6.3 to 7.4 dB extracted. The tuning bench also prints the best
+peak gain at mid-code I2 is 7.4 to 8.5 dB extracted. The tuning bench also prints the best
 code's peak change over the supply (fpeak_supply_pct_v, 11 to 15 %/V at the four corners
 against the plan's budget of 6 %/V).
 
