@@ -60,6 +60,7 @@ tables are still those of the first revision.
 | slow_ramp | at most 2 % | 2e-14 | 1.3e-4 | ff_cold | schematic bias |
 | monotonic (30 samples) | rise above 0.1 % | | 2.71 | tt | extracted |
 | supply_rejection | at most 0.5 | 2.07 | 4.23 | ff_cold | extracted, missed |
+| supply_rejection_fast_hot | at most 0.5 | | 3.20 | ff, 105 C, 1.32 V | extracted, missed (a separate `signoff sim` run of the same tree) |
 | model_agreement | at most 5 % | 0.97 | 1.09 | ff_cold | model against extracted |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
