@@ -293,6 +293,6 @@ runs):
 | meas | Tcl scripts that turn what a bench writes into figures |
 | rules | KLayout runsets for LU.b and the wide-metal spacing rules, and their driver |
 | tests | tcltest cases of the scripts, the runsets, the model's calculation and the tuning table's writer, and the planted faults |
-| signoff | sign-off configurations (kobclk_tuning.toml serves make tuning-table only), the locked limits and the pending list |
+| signoff | sign-off configurations (kobclk.toml with the locked rows, kobclk_crossings.toml with the crossing rows, kobclk_stage.toml for the drawn stage, kobclk_benches.toml with the cells and benches that the first two share, kobclk_tuning.toml for make tuning-table only), the locked limits and the pending list |
 | tools | the table script of make typical and make plots |
 | doc | datasheet, the generated tuning table, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
