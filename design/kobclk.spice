@@ -13,13 +13,13 @@ xd d0 d1 d2 d3 vbp vbpc vbn2 vcas vdd vss kobclk_dac
 xb iref vbn2 vtail vtailc vcm1 vcm2 vcmc vb vbp vbpc vdd vss kobclk_bias
 
 * M2 well junctions
-* Each stage's M2 sits in an n-well tied to X (47.8 um2, 33.6 um of edge in the
+* Each stage's M2 sits in an n-well tied to X (57.6 um2, 35.1 um of edge in the
 * drawn stage). Neither the stage's schematic nor its extraction carries that
 * junction, so it is placed here as the kit's n-well diode on each X.
-xw1p o1p vss ddnwpsub w=13.17u l=3.63u
-xw1n o1n vss ddnwpsub w=13.17u l=3.63u
-xw2p o2p vss ddnwpsub w=13.17u l=3.63u
-xw2n o2n vss ddnwpsub w=13.17u l=3.63u
+xw1p o1p vss ddnwpsub w=13.16u l=4.38u
+xw1n o1n vss ddnwpsub w=13.16u l=4.38u
+xw2p o2p vss ddnwpsub w=13.16u l=4.38u
+xw2n o2n vss ddnwpsub w=13.16u l=4.38u
 
 * wire-load estimates
 * Signal routes between stages are about 40 um of Metal3 on each side, bias

@@ -294,6 +294,10 @@ high at the upper codes, so its best code can lie one above the transistors' (th
 prints both where the transistors ran). The best code of the electrical characteristics
 above is the transistors'.
 
+These figures and the table below are the first revision's. On the second revision the
+row reads 0.75 to 1.09 % (``signoff run signoff/kobclk.toml`` on b3b5020, extracted
+stage), and the table has not been generated again.
+
 The table below is the generated file doc/tuning_table.rst, written by ``make
 tuning-table``; it names its own run.
 

@@ -822,3 +822,27 @@ cross pair brought it to 13.2 dB at ff_cold and 12.0 dB at ff, 105 C, 1.08 V, an
 crossing at ss, 1.08 V, -40 C with best-case passives to 13.27 dB. Q at the best code
 rose from about 1.5 to 1.9 at tt and 2.4 at ss_cold, which the noise row (carrier
 compression) and the ripple bench (group delay) both pay for.
+
+Smaller failures of the second revision
+---------------------------------------
+
+- The first bias_supply bench read each current through a copy at the stage's own drain
+  voltage, so the stacked cross tail's and the cascoded sink's output conductance (24 and
+  11 %/V at tt) hid the bias's 3.9 %/V. The copies now sit at a fixed drain voltage, and
+  the stages' part is the ripple bench's. Its first form also used ``max(a, b)`` of two
+  vectors, which ngspice does not take as an element-wise maximum; it compares with
+  ``if`` now.
+- A 6 pF filter on vbn2 (3.3 kOhm, the same 20 ns) took the ripple at ff_cold from 2.49
+  to 2.23 on the schematic, but code 0 then charged it for over 300 ns at its own current,
+  so the filter went back to 1 pF.
+- While the bias was drawn, a vbpc taken from the core left the core at zero current at
+  ss_cold, and an RC start pulse on vb and vbn2 dragged xr down and overshot vbn2. vbpc and
+  the start current now come from the iref leg, and vb has no pulse.
+- xschem printed a Tcl_AppInit error for some cells when the shell's PDK named another
+  kit, and make carried on. The Makefile exports PDK=ihp-sg13g2.
+- The redrawn stage's M2 wells are 57.6 um2 with 35.1 um of edge (13.16 x 4.38 um), but
+  the junctions in the top still had the first layout's 47.8 um2 until they were measured
+  again on the GDS. The top now carries the new size.
+- Noise at ss_cold went from -132.3 to -130.5 dBc/Hz with the higher gain and Q. A 30 %
+  larger CML tail (-130.65), a 4.2 kOhm shunt (-130.78) and a 37 fF C_G with a larger LSB
+  (-130.27) did not bring it back, so it stands in signoff/pending.
