@@ -743,7 +743,7 @@ N 980 510 1020 510 {lab=vb}
 N 1020 490 1020 510 {lab=vb}
 N 1020 510 1020 570 {lab=vb}
 C {lab_pin.sym} 980 490 0 0 {name=l_m2r_vb lab=vb}
-T {a third of M2 at a quarter
+T {a third of M2 at a fifth
 of I2, its own n-well} 1110 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MSR
 model=sg13_lv_nmos
@@ -768,7 +768,7 @@ C {lab_pin.sym} 980 700 0 0 {name=l_msr2_g lab=vbn2}
 N 1020 700 1020 730 {lab=vss}
 N 1020 730 1020 750 {lab=vss}
 C {lab_pin.sym} 1020 750 0 0 {name=l_msr2_vss lab=vss}
-T {I2/4 as two 0.26 um devices
+T {I2/5 as two 0.26 um devices
 in series, so the top one takes
 vb's swing with vdd, like the
 stage's cascoded sinks} 1110 640 0 0 0.2 0.2 {}
