@@ -57,7 +57,7 @@ xs2mxt xdut.xs2.xs xdut.vbn2 lone_stack w=64u ng=8
 * buffer and bias
 xcmt xdut.xc.tail xdut.vtailc 0 lone_nmos w=120u l=0.26u ng=30
 xbmsr xdut.vb xdut.vbn2 xdut.xb.nsr lone_nmos w=8u l=0.26u ng=4
-xbmxa xdut.xb.da xdut.xb.na vdd vdd lone_pmos w=0.6u l=0.18u ng=1
+xbmxa xdut.xb.da xdut.xb.na vdd vdd lone_pmos w=0.72u l=0.18u ng=1
 xbmxsc xdut.xb.da xdut.xb.nsc xdut.xb.nxs lone_nmos w=40u l=0.5u ng=4
 
 * DAC diode and its cascode
