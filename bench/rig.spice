@@ -1,4 +1,4 @@
-* kobclk bench rig: repeater, code pins, reference and the next stage as load
+* kobclk bench rig: repeater, code pins, reference and the next repeater as load
 * The deck brings the supply vdd and the source sp, sn.
 .include ../design/kobclk.spice
 
@@ -20,10 +20,16 @@ rsn sn inn 50
 * repeater
 xdut inp inn outp outn d0 d1 d2 d3 iref vdd 0 kobclk
 
-* next repeater's first stage with its own bias and DAC on its own supply, plus route
+* next repeater on its own supply and reference, at the same code
 irefl vddl irefl 10u
-xload outp outn loadp loadn lvcm1 lvtail lvbn2 lvcas lvb vddl 0 kobclk_stage
-xloadd d0 d1 d2 d3 lvbp lvbpc lvbn2 lvcas vddl 0 kobclk_dac
-xloadb irefl lvbn2 lvtail lvtailc lvcm1 lvcm2 lvcmc lvb lvbp lvbpc vddl 0 kobclk_bias
+vl0 ld0 0 0
+vl1 ld1 0 0
+vl2 ld2 0 0
+vl3 ld3 0 {vdd}
+xload outp outn loadp loadn ld0 ld1 ld2 ld3 irefl vddl 0 kobclk
+
+* route to it, and the load on its own outputs
 cwop outp 0 50f
 cwon outn 0 50f
+cwlp loadp 0 100f
+cwln loadn 0 100f

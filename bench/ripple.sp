@@ -18,17 +18,17 @@ rclkp clkp refinp 50
 rclkn clkn refinn 50
 
 * reference repeater
-* Two complementary chains each drive one side of a copy of the rig's load, which has
-* its own bias and DAC on the load supply, so that its full-swing kicks reach neither
-* kobclk's bias nor the rig's load.
+* Two complementary chains each drive one side of a copy of the rig's load, a whole
+* repeater on the load supply with its own reference, so that their full-swing kicks
+* reach neither kobclk's bias nor the rig's load.
 xrefp refinp refp vdd 0 ref_chain
 xrefn refinn refn vdd 0 ref_chain
-xrefload refp refn refloadp refloadn rvcm1 rvtail rvbn2 rvcas rvb vddl 0 kobclk_stage
-xrefd d0 d1 d2 d3 rvbp rvbpc rvbn2 rvcas vddl 0 kobclk_dac
-xrefb irefr rvbn2 rvtail rvtailc rvcm1 rvcm2 rvcmc rvb rvbp rvbpc vddl 0 kobclk_bias
+xrefload refp refn refloadp refloadn ld0 ld1 ld2 ld3 irefr vddl 0 kobclk
 irefr vddl irefr 10u
 cwrp refp 0 50f
 cwrn refn 0 50f
+cwrlp refloadp 0 100f
+cwrln refloadn 0 100f
 
 .control
 set num_threads=1

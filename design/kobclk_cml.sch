@@ -79,8 +79,9 @@ body=vss
 text_size_3=0}
 N -200 -280 -200 -300 {lab=vdd}
 C {lab_pin.sym} -200 -300 0 0 {name=l_rln_vdd lab=vdd}
-T {600 Ohm, 2.8 GHz
-into 95 fF} -185 -205 0 0 0.2 0.2 {}
+T {600 Ohm, 1.8 GHz
+into 175 fF of the
+next repeater} -185 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -250 2 0 {name=RLP
 model=rppd
 spiceprefix=X
@@ -91,8 +92,9 @@ body=vss
 text_size_3=0}
 N 200 -280 200 -300 {lab=vdd}
 C {lab_pin.sym} 200 -300 0 1 {name=l_rlp_vdd lab=vdd}
-T {600 Ohm, 2.8 GHz
-into 95 fF} 85 -205 0 0 0.2 0.2 {}
+T {600 Ohm, 1.8 GHz
+into 175 fF of the
+next repeater} 85 -205 0 0 0.2 0.2 {}
 
 N -200 -220 -200 -190 {lab=outn}
 N -200 -190 -200 -130 {lab=outn}
@@ -157,6 +159,17 @@ text_size_3=0}
 T {150 Ohm, gm R about 0.7,
 holds the gain at the
 higher tail current} 230 0 0 0 0.2 0.2 {}
+
+N -200 -50 -30 -50 {lab=sp}
+C {sg13g2_pr/cap_cmim.sym} 0 -50 1 0 {name=CD
+model=cap_cmim
+spiceprefix=X
+w=14u
+l=14u
+text_size_5=0}
+N 30 -50 200 -50 {lab=sn}
+T {296 fF across the sources,
+zero near the load pole} -90 -92 0 0 0.2 0.2 {}
 
 N -200 30 -200 60 {lab=tail}
 N 200 30 200 60 {lab=tail}

@@ -8,6 +8,7 @@ source [file join $root meas kobmeas.tcl]
 
 namespace eval bench {
     variable codes {0 8 15}
+    variable stages {s1 s2 ld ld2}
     variable sweep {dec 100 0.2e9 8e9}
     variable f_passive 1.25e9
     variable pi [expr {acos(-1)}]
@@ -115,6 +116,7 @@ proc bench::cml_devices {circuit} {
 
 # Blocks of the rig with their devices, passives and C elements on rig nodes
 proc bench::circuit {netlist} {
+    variable stages
     global root
     set cells [kobmodel::read_netlist $netlist]
     set top [kobmodel::read_netlist [file join $root design kobclk.spice]]
@@ -124,21 +126,25 @@ proc bench::circuit {netlist} {
     set rig_top [kobmodel::subckt $rig ""]
     set rig_map [dict create vss 0 gnd 0]
     set kobclk_map [net_map $circuits [kobmodel::instance $rig_top kobclk xdut] $rig_map xdut.]
+    set load_map [net_map $circuits [kobmodel::instance $rig_top kobclk xload] $rig_map xload.]
     set kobclk [kobmodel::subckt $circuits kobclk]
     set stage [kobmodel::subckt $circuits kobclk_stage]
     set cml [kobmodel::subckt $circuits kobclk_cml]
 
+    # the next repeater's two stages are the model's ld and ld2
     set maps [dict create]
     foreach name {s1 s2} instance {xs1 xs2} {
         dict set maps $name [net_map $circuits [kobmodel::instance $kobclk kobclk_stage $instance] $kobclk_map xdut.$instance.]
     }
-    dict set maps ld [net_map $circuits [kobmodel::instance $rig_top kobclk_stage xload] $rig_map xload.]
+    foreach name {ld ld2} instance {xs1 xs2} {
+        dict set maps $name [net_map $circuits [kobmodel::instance $kobclk kobclk_stage $instance] $load_map xload.$instance.]
+    }
     dict set maps cml [net_map $circuits [kobmodel::instance $kobclk kobclk_cml xc] $kobclk_map xdut.xc.]
 
     set blocks [dict create]
     set wiring {}
     set stage_roles [kobmodel::stage_devices $stage]
-    foreach name {s1 s2 ld} {
+    foreach name $stages {
         set map [dict get $maps $name]
         set devices [dict map {key element} $stage_roles {mapped $element $map}]
         set passives [dict create \
@@ -160,6 +166,7 @@ proc bench::circuit {netlist} {
             cc [list [mapped [passive $cml cap_cmim {inp gp}] $map] [list [dict get $map gp] 1]] \
             rb [list [mapped [passive $cml rppd {gp vcm}] $map] [list [dict get $map gp] 1]] \
             rd [list [mapped [passive $cml rppd {sp tail}] $map] [list [dict get $map sp] 1]] \
+            cd [list [mapped [passive $cml cap_cmim {sp sn}] $map] [list [dict get $map sp] 1 [dict get $map sn] -1]] \
             rl [list [mapped [passive $cml rppd {outn vdd}] $map] [list [dict get $map outn] 1]]]]
     foreach element [dict get $cml elements] {
         if {[dict get $element kind] eq "c"} {
@@ -167,13 +174,15 @@ proc bench::circuit {netlist} {
         }
     }
 
-    # The repeater's top and the rig add wire loads and M2's well junctions.
+    # The tops of both repeaters and the rig add wire loads and M2's well junctions.
     set outer {}
-    foreach element [dict get $kobclk elements] {
-        if {[dict get $element kind] eq "x" && [dict exists $circuits [dict get $element model]]} {
-            continue
+    foreach map [list $kobclk_map $load_map] {
+        foreach element [dict get $kobclk elements] {
+            if {[dict get $element kind] eq "x" && [dict exists $circuits [dict get $element model]]} {
+                continue
+            }
+            lappend outer [mapped $element $map]
         }
-        lappend outer [mapped $element $kobclk_map]
     }
     foreach element [dict get $rig_top elements] {
         if {[dict get $element kind] in {c x} && !([dict get $element kind] eq "x" && [dict exists $circuits [dict get $element model]])} {
@@ -311,6 +320,7 @@ proc bench::params_text {element} {
 # read from its log.
 proc bench::side_deck {circuit voltages} {
     variable f_passive
+    variable stages
     global env
     set lines [list "* kobclk model bench: lone copies at the repeater's node voltages" \
         ".include $env(SIGNOFF_HEADER)" ""]
@@ -344,7 +354,7 @@ proc bench::side_deck {circuit voltages} {
             }
 
             set passives [dict get $info passives]
-            if {$block in {s1 s2}} {
+            if {$block in $stages} {
                 set x [dict get $info map outp]
                 if {[dict exists $circuit junctions $x]} {
                     dict set passives well [dict get $circuit junctions $x]
@@ -544,6 +554,7 @@ proc bench::cml_params {circuit side} {
             gm [dict get $pair gm] gmb [dict get $pair gmb] gds [dict get $pair gds] \
             itail [dict get $devices tail op ids] \
             rd [expr {1.0 / [dict get $passives rd g]}] cs [expr {$csource - $cgs}] \
+            cd [expr {[dict get $passives cd c] / 2.0}] \
             rl [expr {1.0 / [dict get $passives rl g]}] cl [expr {$cdrain - $cgx}]]
     }
     lassign $halves a b
@@ -552,8 +563,9 @@ proc bench::cml_params {circuit side} {
 
 # Every value of the model chain at one code
 proc bench::code_params {circuit side code} {
+    variable stages
     set params [dict create]
-    foreach block {s1 s2 ld} {
+    foreach block $stages {
         dict set params $block [stage_params $circuit [dict get $side $code $block] $block]
     }
     dict set params cml [cml_params $circuit [dict get $side $code cml]]
@@ -566,14 +578,15 @@ proc bench::code_params {circuit side code} {
 # With admittance 0 the deck runs the gain alone.
 proc bench::model_deck {code params {admittance 1}} {
     variable sweep
+    variable stages
     global root
     set lines [list "* kobclk model bench: the model chain at code $code" \
         ".control" "pre_osdi [file join $root build model kobclk_ai.osdi]" ".endc" ""]
     set names {cc rb cin cgx gm itail gout cx lp rp cp imax rsh gmx ix}
-    foreach block {s1 s2 ld} {
+    foreach block $stages {
         lappend lines ".param [join [lmap name $names {format %s_%s=%.6e $block $name [dict get $params $block $name]}]]"
     }
-    set cml_names {cc rb cin cgs cgx gm gmb gds itail rd cs rl cl}
+    set cml_names {cc rb cin cgs cgx gm gmb gds itail rd cs cd rl cl}
     lappend lines ".param [join [lmap name $cml_names {format cml_%s=%.6e $name [dict get $params cml $name]}]]" \
         [format ".param wire_c=%.6e" [dict get $params wire_c]] \
         ".include [file join $root model kobclk_model.spice]" "" \
@@ -632,6 +645,7 @@ proc bench::peak {path} {
 
 proc bench::main {} {
     variable codes
+    variable stages
     global env root
     foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
         if {![info exists env($name)]} {
@@ -679,7 +693,7 @@ proc bench::main {} {
         # Every value of the model, for a look by hand
         dict set params s1 l_fit_model $l_model
         dict set params s1 l_fit_stage $l_stage
-        foreach block {s1 s2 ld cml} {
+        foreach block [list {*}$stages cml] {
             dict for {name value} [dict get $params $block] {
                 lappend table [format "%-5s %-6s %-12s %.6g" $code $block $name $value]
             }

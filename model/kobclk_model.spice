@@ -1,8 +1,8 @@
 * kobclk behavioural chain: two tuned stages, the CML buffer and the next stage as load
 * Nodes carry the signal around the operating point, so every bias sits at 0 V.
 * Values are per side. model/bench.tcl sets each .param from the transistors at one
-* corner and code, in front of this file: s1_ (stage 1), s2_ (stage 2), ld_ (the next
-* repeater's first stage), cml_ and wire_c (the route to the next repeater).
+* corner and code, in front of this file: s1_ (stage 1), s2_ (stage 2), ld_ and ld2_ (the
+* next repeater's two stages), cml_ and wire_c (the route to the next repeater).
 * Needs build/model/kobclk_ai.osdi (make model).
 
 .model kobclk_ai kobclk_ai
@@ -41,7 +41,7 @@ bcross xp xn i={ix / 2} * tanh({gmx} * (v(xn) - v(xp)) / {ix})
 * CML buffer, degenerated, gp driving outn
 .subckt kobclk_model_cml inp inn outp outn
 + cc=400f rb=7k cin=10f cgs=20f cgx=10f gm=10m gmb=1m gds=0.5m itail=0.9m
-+ rd=150 cs=10f rl=600 cl=50f
++ rd=150 cs=10f cd=300f rl=600 cl=50f
 
 * input coupling
 ccp inp gp {cc}
@@ -61,11 +61,12 @@ bmn outp sn i={-itail / 2} * tanh(({gm} * (v(gp, sp) - v(gn, sn)) - {gmb} * (v(s
 rdsp outn sp {1 / gds}
 rdsn outp sn {1 / gds}
 
-* degeneration
+* degeneration, bypassed across the sources
 rdp sp 0 {rd}
 rdn sn 0 {rd}
 csp sp 0 {cs}
 csn sn 0 {cs}
+cdeg sp sn {cd}
 
 * loads and their pole
 rlp outp 0 {rl}
@@ -74,7 +75,7 @@ clp outp 0 {cl}
 cln outn 0 {cl}
 .ends
 
-* Chain from the source's pins to the next repeater's first stage
+* Chain from the source's pins to the next repeater's second stage
 .subckt kobclk_model inp inn outp outn
 xs1 inp inn o1p o1n kobclk_model_stage
 + cc={s1_cc} rb={s1_rb} cin={s1_cin} cgx={s1_cgx} gm={s1_gm} itail={s1_itail} gout={s1_gout}
@@ -84,10 +85,13 @@ xs2 o1p o1n o2p o2n kobclk_model_stage
 + cx={s2_cx} lp={s2_lp} rp={s2_rp} cp={s2_cp} imax={s2_imax} rsh={s2_rsh} gmx={s2_gmx} ix={s2_ix}
 xc o2p o2n outp outn kobclk_model_cml
 + cc={cml_cc} rb={cml_rb} cin={cml_cin} cgs={cml_cgs} cgx={cml_cgx} gm={cml_gm} gmb={cml_gmb}
-+ gds={cml_gds} itail={cml_itail} rd={cml_rd} cs={cml_cs} rl={cml_rl} cl={cml_cl}
-xload outp outn loadp loadn kobclk_model_stage
++ gds={cml_gds} itail={cml_itail} rd={cml_rd} cs={cml_cs} cd={cml_cd} rl={cml_rl} cl={cml_cl}
+xload outp outn l1p l1n kobclk_model_stage
 + cc={ld_cc} rb={ld_rb} cin={ld_cin} cgx={ld_cgx} gm={ld_gm} itail={ld_itail} gout={ld_gout}
 + cx={ld_cx} lp={ld_lp} rp={ld_rp} cp={ld_cp} imax={ld_imax} rsh={ld_rsh} gmx={ld_gmx} ix={ld_ix}
+xload2 l1p l1n l2p l2n kobclk_model_stage
++ cc={ld2_cc} rb={ld2_rb} cin={ld2_cin} cgx={ld2_cgx} gm={ld2_gm} itail={ld2_itail} gout={ld2_gout}
++ cx={ld2_cx} lp={ld2_lp} rp={ld2_rp} cp={ld2_cp} imax={ld2_imax} rsh={ld2_rsh} gmx={ld2_gmx} ix={ld2_ix}
 cwp outp 0 {wire_c}
 cwn outn 0 {wire_c}
 .ends
