@@ -138,13 +138,13 @@ C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RDP
 model=rppd
 spiceprefix=X
 w=4u
-l=2u
+l=1.4u
 b=0
 body=vss
 text_size_3=0}
-T {150 Ohm, gm R about 0.7,
-holds the gain at the
-higher tail current} -390 0 0 0 0.2 0.2 {}
+T {110 Ohm, gm R about 0.5,
+for gain into the next
+repeater at 1.08 V} -390 0 0 0 0.2 0.2 {}
 N 200 -70 200 -50 {lab=sn}
 N 200 -50 200 -30 {lab=sn}
 C {lab_pin.sym} 200 -50 0 1 {name=l_sn lab=sn}
@@ -152,24 +152,13 @@ C {sg13g2_pr/rppd.sym} 200 0 0 1 {name=RDN
 model=rppd
 spiceprefix=X
 w=4u
-l=2u
+l=1.4u
 b=0
 body=vss
 text_size_3=0}
-T {150 Ohm, gm R about 0.7,
-holds the gain at the
-higher tail current} 230 0 0 0 0.2 0.2 {}
-
-N -200 -50 -30 -50 {lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 0 -50 1 0 {name=CD
-model=cap_cmim
-spiceprefix=X
-w=14u
-l=14u
-text_size_5=0}
-N 30 -50 200 -50 {lab=sn}
-T {296 fF across the sources,
-zero near the load pole} -90 -92 0 0 0.2 0.2 {}
+T {110 Ohm, gm R about 0.5,
+for gain into the next
+repeater at 1.08 V} 230 0 0 0 0.2 0.2 {}
 
 N -200 30 -200 60 {lab=tail}
 N 200 30 200 60 {lab=tail}

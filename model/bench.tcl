@@ -166,7 +166,6 @@ proc bench::circuit {netlist} {
             cc [list [mapped [passive $cml cap_cmim {inp gp}] $map] [list [dict get $map gp] 1]] \
             rb [list [mapped [passive $cml rppd {gp vcm}] $map] [list [dict get $map gp] 1]] \
             rd [list [mapped [passive $cml rppd {sp tail}] $map] [list [dict get $map sp] 1]] \
-            cd [list [mapped [passive $cml cap_cmim {sp sn}] $map] [list [dict get $map sp] 1 [dict get $map sn] -1]] \
             rl [list [mapped [passive $cml rppd {outn vdd}] $map] [list [dict get $map outn] 1]]]]
     foreach element [dict get $cml elements] {
         if {[dict get $element kind] eq "c"} {
@@ -554,7 +553,6 @@ proc bench::cml_params {circuit side} {
             gm [dict get $pair gm] gmb [dict get $pair gmb] gds [dict get $pair gds] \
             itail [dict get $devices tail op ids] \
             rd [expr {1.0 / [dict get $passives rd g]}] cs [expr {$csource - $cgs}] \
-            cd [expr {[dict get $passives cd c] / 2.0}] \
             rl [expr {1.0 / [dict get $passives rl g]}] cl [expr {$cdrain - $cgx}]]
     }
     lassign $halves a b
@@ -586,7 +584,7 @@ proc bench::model_deck {code params {admittance 1}} {
     foreach block $stages {
         lappend lines ".param [join [lmap name $names {format %s_%s=%.6e $block $name [dict get $params $block $name]}]]"
     }
-    set cml_names {cc rb cin cgs cgx gm gmb gds itail rd cs cd rl cl}
+    set cml_names {cc rb cin cgs cgx gm gmb gds itail rd cs rl cl}
     lappend lines ".param [join [lmap name $cml_names {format cml_%s=%.6e $name [dict get $params cml $name]}]]" \
         [format ".param wire_c=%.6e" [dict get $params wire_c]] \
         ".include [file join $root model kobclk_model.spice]" "" \

@@ -41,7 +41,7 @@ bcross xp xn i={ix / 2} * tanh({gmx} * (v(xn) - v(xp)) / {ix})
 * CML buffer, degenerated, gp driving outn
 .subckt kobclk_model_cml inp inn outp outn
 + cc=400f rb=7k cin=10f cgs=20f cgx=10f gm=10m gmb=1m gds=0.5m itail=0.9m
-+ rd=150 cs=10f cd=300f rl=600 cl=50f
++ rd=150 cs=10f rl=600 cl=50f
 
 * input coupling
 ccp inp gp {cc}
@@ -61,12 +61,11 @@ bmn outp sn i={-itail / 2} * tanh(({gm} * (v(gp, sp) - v(gn, sn)) - {gmb} * (v(s
 rdsp outn sp {1 / gds}
 rdsn outp sn {1 / gds}
 
-* degeneration, bypassed across the sources
+* degeneration
 rdp sp 0 {rd}
 rdn sn 0 {rd}
 csp sp 0 {cs}
 csn sn 0 {cs}
-cdeg sp sn {cd}
 
 * loads and their pole
 rlp outp 0 {rl}
@@ -85,7 +84,7 @@ xs2 o1p o1n o2p o2n kobclk_model_stage
 + cx={s2_cx} lp={s2_lp} rp={s2_rp} cp={s2_cp} imax={s2_imax} rsh={s2_rsh} gmx={s2_gmx} ix={s2_ix}
 xc o2p o2n outp outn kobclk_model_cml
 + cc={cml_cc} rb={cml_rb} cin={cml_cin} cgs={cml_cgs} cgx={cml_cgx} gm={cml_gm} gmb={cml_gmb}
-+ gds={cml_gds} itail={cml_itail} rd={cml_rd} cs={cml_cs} cd={cml_cd} rl={cml_rl} cl={cml_cl}
++ gds={cml_gds} itail={cml_itail} rd={cml_rd} cs={cml_cs} rl={cml_rl} cl={cml_cl}
 xload outp outn l1p l1n kobclk_model_stage
 + cc={ld_cc} rb={ld_rb} cin={ld_cin} cgx={ld_cgx} gm={ld_gm} itail={ld_itail} gout={ld_gout}
 + cx={ld_cx} lp={ld_lp} rp={ld_rp} cp={ld_cp} imax={ld_imax} rsh={ld_rsh} gmx={ld_gmx} ix={ld_ix}
