@@ -88,7 +88,7 @@ Operating conditions
      - 1.25 GHz
      -
    * - Load
-     - the next repeater's first stage plus 50 fF a side
+     - a whole next repeater plus 50 fF a side
      -
      -
 
@@ -224,15 +224,14 @@ Supply rejection
 
 The ripple bench puts a 20 mV step and a 10 mV sine at 20, 100 and 300 MHz on vdd while
 kobclk restores a 100 mVpp clock at its best code. Beside it, a taper of four sg13_lv
-inverters with fan-out 3 drives the same load from a full-swing clock with 50 ps edges on
-the same supply. The table gives each one's edge shift per mV of ripple from the run of
-``signoff run signoff/kobclk.toml`` on revision b3b5020 (the second revision: cascoded
-I2 sinks, C_G to vdd, long pair tails, a cascoded bias and vb decoupled to vdd), with the
-tuned stages extracted. The specification's limit is a ratio of at most 0.5 of kobclk's
-worst to the reference's worst, and kobclk does not meet it, although the ratio fell by
-about 45 % at every corner from the first revision (3.68, 1.63, 2.03 and 7.33). Its edges
-move most at 300 MHz, where the stages themselves, not the bias, carry the shift (design
-notes, Knock-outs of the ripple path).
+inverters with fan-out 3 drives the same load, a whole next repeater plus 50 fF a side,
+from a full-swing clock with 50 ps edges on the same supply. The table gives each one's
+edge shift per mV of ripple from the run of ``signoff run signoff/kobclk.toml`` on
+revision 1ab674f, with the tuned stages extracted. The specification's limit is a ratio
+of at most 0.5 of kobclk's worst to the reference's worst, and kobclk does not meet it,
+although the ratio is 43 to 46 % below the first revision's (3.68, 1.63, 2.03 and 7.33).
+Its edges move most at 300 MHz, where the stages themselves, not the bias, carry the
+shift (design notes, Knock-outs of the ripple path).
 
 .. list-table::
    :header-rows: 1
@@ -248,30 +247,30 @@ notes, Knock-outs of the ripple path).
      - 0.37 ps/mV
      - 0.17 ps/mV
      - 0.25 ps/mV
-     - 0.56 ps/mV
+     - 0.55 ps/mV
      - 0.27 ps/mV
-     - 2.07
+     - 2.06
    * - ss_hot
      - 0.33 ps/mV
      - 0.17 ps/mV
      - 0.22 ps/mV
      - 0.48 ps/mV
-     - 0.53 ps/mV
-     - 0.91
+     - 0.52 ps/mV
+     - 0.92
    * - ss_cold
      - 0.46 ps/mV
-     - 0.19 ps/mV
-     - 0.29 ps/mV
+     - 0.21 ps/mV
+     - 0.31 ps/mV
      - 0.69 ps/mV
-     - 0.68 ps/mV
-     - 1.02
+     - 0.63 ps/mV
+     - 1.10
    * - ff_cold
      - 0.42 ps/mV
      - 0.19 ps/mV
-     - 0.29 ps/mV
+     - 0.28 ps/mV
      - 0.62 ps/mV
      - 0.15 ps/mV
-     - 4.23
+     - 4.16
 
 Tuning table
 ------------
@@ -281,7 +280,7 @@ The tuning table over supply and temperature comes from the Verilog-A model
 Ferreira, Design considerations of CMOS active inductor for low power applications,
 Section 2.1, with M2's gds and the coupling from X to G kept, and its current limited as
 a tanh. model/kobclk_model.spice puts it in a chain of tanh transconductors, the CML
-buffer and the next repeater's first stage. The model's values are taken at each code
+buffer and the next repeater's two stages. The model's values are taken at each code
 from the repeater's operating point by net voltages and from lone copies of its devices
 at those voltages, so the table follows the drawn stage.
 
@@ -294,8 +293,8 @@ high at the upper codes, so its best code can lie one above the transistors' (th
 prints both where the transistors ran). The best code of the electrical characteristics
 above is the transistors'.
 
-These figures and the table below are the first revision's. On the second revision the
-row reads 0.75 to 1.09 % (``signoff run signoff/kobclk.toml`` on b3b5020, extracted
+These figures and the table below are the first revision's. On the circuit as it stands
+the row reads 0.89 to 1.27 % (``signoff run signoff/kobclk.toml`` on 1ab674f, extracted
 stage), and the table has not been generated again.
 
 The table below is the generated file doc/tuning_table.rst, written by ``make

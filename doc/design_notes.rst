@@ -846,3 +846,53 @@ Smaller failures of the second revision
 - Noise at ss_cold went from -132.3 to -130.5 dBc/Hz with the higher gain and Q. A 30 %
   larger CML tail (-130.65), a 4.2 kOhm shunt (-130.78) and a 37 fF C_G with a larger LSB
   (-130.27) did not bring it back, so it stands in signoff/pending.
+
+The next repeater as load
+-------------------------
+
+The rig first loaded the repeater with a lone kobclk_stage whose outputs were open and
+which lacked the M2 well junctions of the top. On the chip the CML drives a whole next
+repeater, whose first stage carries stage 2's input, its wells and wire on X, and the
+CML sees that through the pair's gate-drain capacitance. At ff, best-case passives,
+1.08 V, 105 C and code 4 the gain from the source read 12.02 dB with the lone stage,
+11.95 dB with its wells and 8 fF on its X, and 11.73 dB with a whole next repeater. Once
+the rig's load was a whole repeater (with 100 fF on its own outputs), gain_fast_hot read
+11.72 dB and the same process at -40 C, which no row held then, 11.79 dB. That point is
+now the row gain_fast_cold_low_supply.
+
+Each tuned stage gives about 0.5 dB less at 1.08 V than at 1.32 V there. M1 keeps only
+45 mV above its VDS,sat (headroom bench) and the pair's VDS falls from 0.71 to 0.50 V,
+which takes its gm/gds from 14.7 to 12.4 (code 4, read on the schematic stage, where
+device probes work). Both come out of the M1 and M2 budget that headroom_fast_hot
+already lacks, so the stage was left as drawn. The CML was the other part. Its output
+sees 175 fF a side with the next repeater, a pole near 1.8 GHz with its 490 Ohm, and at
+-40 C its tail follows the core down to 0.66 mA, so it gave -0.84 dB at 1.25 GHz against
+-0.06 dB at 105 C (code 4).
+
+The first attempt put a MIM capacitor across the CML's sources, to bypass the
+degeneration near that pole. With its side at 10, 13 and 16 um the gain at code 4 rose by
+0.17, 0.46 and 0.92 dB at -40 C and by 0.16, 0.47 and 0.96 dB at 105 C, and 14 um
+(296 fF) gave 12.40 and 12.33 dB at the best code. But startup_codes at tt, code 0 went
+from 197.4 to 201.4 ns, and every side from 11 to 16 um gave 200.6 to 202.2 ns, against
+at most 200. At code 0 the core and vbn2 come up slowly, so the pair tails pull X down to
+about 0.25 V before the I2 sinks wake. When they do, X swings up to 1.15 V, kicks vb and,
+through Cc and Rb, lifts vcm2 and vcmc to the supply. The edges then carry a tail of
+about 2 ps while vb slews back on its replica's code-0 current and the vcm nodes recover,
+and the zero changed how the output edges follow that tail. The capacitor was taken
+back. It also added a device, which moves the mismatch draws of every device after it
+(headroom_mismatch_fast_hot read 26.1 mV with it, and the same with a 2 x 2 um
+capacitor).
+
+The second attempt raised the CML's load from 4.4 to 5 um (600 to 660 Ohm): 12.39 and
+12.27 dB, with startup_codes at tt at 199.05 ns, one cycle from its limit. The third
+lowered the degeneration from 4/2 um (147 Ohm at tt) to 4/1.7 um, which gave 12.20 and
+12.19 dB, and to 4/1.4 um (108 Ohm), which gave 12.64 dB at -40 C and 12.69 dB at
+105 C. Both left startup_codes at tt at 197.4 ns. At 4/1.4 um noise at ss_cold reads
+-131.00 dBc/Hz against -131.16 with the new load alone, and the ripple ratio at ff_cold
+4.164. That is the circuit now, with gm R of the CML pair near 0.5.
+
+The inverter reference of the ripple bench drives a copy of the rig's load. With a whole
+repeater there (and the capacitor of the first attempt in place) its worst shift at
+ff_cold rose from 0.1467 to 0.1486 ps/mV against the first stage alone, and the ratio
+at the four corners went from 2.073, 0.918, 1.025 and 4.229 to 2.082, 0.932, 1.105 and
+4.174 (tt, ss_hot, ss_cold, ff_cold).

@@ -458,3 +458,22 @@ at ss_cold, code 15, and the DAC switches' coupling at code 0 through the RC. Th
 as built came after that reading and holds MXA's gate with a follower from its own drain,
 a loop of two devices that the reading did not see. Its phase margin is the row
 drop_loop (at least 45 degrees at every corner and at ff, 105 C).
+
+Found on the bench
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A lone open stage as the rig's load hid 0.3 dB: 11.72 dB at ff, 1.08 V, 105 C into
+       a whole next repeater.
+     - medium
+     - A whole repeater as load, CML degeneration from 147 to 108 Ohm.
+     - Rows gain_fast_hot and gain_fast_cold_low_supply.

@@ -19,55 +19,58 @@ sg13_lv MOS only.
 ## Results
 
 The figures below come from `signoff run signoff/kobclk.toml` and `signoff run
-signoff/kobclk_crossings.toml` on revision b3b5020, run on 8 cores before CI (584 s for
-both), with the tuned stages extracted from the layout by `make extract` and the other
-blocks as schematics. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the fast-hot rows run at ff, 105 C, and the
-crossing rows at the points named. CI's run of each revision is the figure of record, and
-what is not met stands in signoff/pending with its attempts. The datasheet,
+signoff/kobclk_crossings.toml` on revision 1ab674f, run on 8 cores before CI (32 min
+with signoff/kobclk_stage.toml), with the tuned stages extracted from the layout by `make
+extract` and the other blocks as schematics. Every bench loads the repeater with a whole
+next repeater at the same code, on its own supply and 10 uA, plus 50 fF a side. Corners
+are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold
+(1.32 V, -40 C); the fast-hot rows run at ff, 105 C, and the other rows with a point in
+the Worst at column at the point named. CI's run of each revision is the figure of
+record, and what is not met stands in signoff/pending with its attempts. The datasheet,
 doc/datasheet.rst, gives the supply rejection against the inverter repeater; its other
 tables are still those of the first revision.
 
 | Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
-| tuning_low | at most 1 GHz | 0.623 | 0.669 | ff_cold | extracted |
-| tuning_high | at least 1.5 GHz | 1.735 | 1.603 | ss_cold | extracted |
-| gain | at least 12 dB | 13.90 | 13.19 | ff_cold | extracted |
-| gain_fast_hot | at least 12 dB | | 12.02 | ff, 105 C, 1.08 V | extracted |
-| gain_ss_bcs_cold | at least 12 dB | | 13.27 | ss, 1.08 V, -40 C, best-case passives | extracted |
-| rejection | at least 10 dB | 22.5 | 22.3 | ff_cold | extracted |
-| centring | at most 10 % | 1.9 | 4.2 | ss_cold | extracted |
-| centring_fast_hot | at most 10 % | | 4.7 | ff, 105 C, 1.08 V | extracted |
-| centring_typical_hot | at most 10 % | | 4.0 | tt, 105 C, 1.32 V | extracted |
+| tuning_low | at most 1 GHz | 0.615 | 0.661 | ff_cold | extracted |
+| tuning_high | at least 1.5 GHz | 1.717 | 1.586 | ss_cold | extracted |
+| gain | at least 12 dB | 14.35 | 13.60 | ff_cold | extracted |
+| gain_fast_hot | at least 12 dB | | 12.69 | ff, 105 C, 1.08 V | extracted |
+| gain_fast_cold_low_supply | at least 12 dB | | 12.64 | ff, -40 C, 1.08 V, best-case passives | extracted |
+| gain_ss_bcs_cold | at least 12 dB | | 13.62 | ss, 1.08 V, -40 C, best-case passives | extracted |
+| rejection | at least 10 dB | 21.8 | 21.6 | ss_hot | extracted |
+| centring | at most 10 % | 3.1 | 4.8 | ss_hot | extracted |
+| centring_fast_hot | at most 10 % | | 5.8 | ff, 105 C, 1.08 V | extracted |
+| centring_typical_hot | at most 10 % | | 5.1 | tt, 105 C, 1.32 V | extracted |
 | code_room | codes 2 to 13 | 6 | 5 | ff_cold | extracted |
-| swing | at least 300 mVpp | 414 | 342 | ss_cold | extracted |
+| swing | at least 300 mVpp | 454 | 379 | ss_cold | extracted |
 | function | 0 missed cycles | 0 | 0 | every corner | extracted |
-| duty (30 samples) | 47 to 53 % | | 48.97 to 50.60 | tt | extracted |
-| noise (estimate from .noise) | at most -132 dBc/Hz | -132.1 | -130.5 | ss_cold | extracted, missed |
-| ringing_differential | at most 1 mV | 0.11 | 0.12 | ss_hot | extracted |
+| duty (30 samples) | 47 to 53 % | | 49.02 to 50.57 | tt | extracted |
+| noise (estimate from .noise) | at most -132 dBc/Hz | -132.5 | -131.0 | ss_cold | extracted, missed |
+| ringing_differential | at most 1 mV | 0.13 | 0.13 | ss_hot | extracted |
 | ringing_common_mode | at most 1 mV | 0.03 | 0.17 | ss_hot | extracted |
-| startup | at most 200 ns | 87.8 | 146.2 | ss_cold | extracted |
-| startup_codes (codes 0 and 15) | at most 200 ns | 199.1 | not settled | ss_cold, code 0 | extracted, missed |
-| startup_codes_fast_hot | at most 200 ns | | 133.9 | ff, 105 C | extracted |
-| supply (code 8) | at most 3.6 mA | 3.20 | | tt only | extracted |
+| startup | at most 200 ns | 86.2 | 138.2 | ss_cold | extracted |
+| startup_codes (codes 0 and 15) | at most 200 ns | 197.4 | not settled | ss_cold, code 0 | extracted, missed |
+| startup_codes_fast_hot | at most 200 ns | | 135.5 | ff, 105 C | extracted |
+| supply (code 8) | at most 3.6 mA | 3.21 | | tt only | extracted |
 | headroom | at least 50 mV | 60.8 | 50.2 | ss_cold | extracted |
 | headroom_fast_hot | at least 50 mV | | 41.6 | ff, 105 C, 1.32 V | extracted, missed |
-| headroom_mismatch (30 samples) | at least 50 mV | | 43.2 | ss_cold | extracted, missed |
-| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 32.1 | ff, 105 C, 1.08 V | extracted, missed |
+| headroom_mismatch (30 samples) | at least 50 mV | | 42.1 | ss_cold | extracted, missed |
+| headroom_mismatch_fast_hot (30 samples) | at least 50 mV | | 31.7 | ff, 105 C, 1.08 V | extracted, missed |
 | bias_supply | at most 5 %/V | 3.86 | 4.45 | ss_hot | schematic bias |
 | drop_loop (phase margin) | at least 45 deg | 52.7 | 49.6 | ss_cold | schematic bias |
 | core_start | at most 1000 ns | 172 | 227 | ss_cold | schematic bias |
 | slow_ramp | at most 2 % | 2e-14 | 1.3e-4 | ff_cold | schematic bias |
-| monotonic (30 samples) | rise above 0.1 % | | 2.71 | tt | extracted |
-| supply_rejection | at most 0.5 | 2.07 | 4.23 | ff_cold | extracted, missed |
-| supply_rejection_fast_hot | at most 0.5 | | 3.20 | ff, 105 C, 1.32 V | extracted, missed (a separate `signoff sim` run of the same tree) |
-| model_agreement | at most 5 % | 0.97 | 1.09 | ff_cold | model against extracted |
+| monotonic (30 samples) | rise above 0.1 % | | 2.73 | tt | extracted |
+| supply_rejection | at most 0.5 | 2.06 | 4.16 | ff_cold | extracted, missed |
+| supply_rejection_fast_hot | at most 0.5 | | 3.19 | ff, 105 C, 1.32 V | extracted, missed |
+| model_agreement | at most 5 % | 1.10 | 1.27 | ff_cold | model against extracted |
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
 analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
 peak gain at mid-code I2 is 7.4 to 8.5 dB extracted. The tuning bench also prints the best
-code's peak change over the supply (fpeak_supply_pct_v, 11 to 15 %/V at the four corners
+code's peak change over the supply (fpeak_supply_pct_v, 13 to 18 %/V at the four corners
 against the plan's budget of 6 %/V).
 
 ## Pins
@@ -119,6 +122,12 @@ current. The DAC gives I2 = (9 + 4.8 code) units, a unit being about 1 uA of the
 at tt, into a cascoded diode, and vbn2 reaches the sinks and cross tails through 13 kOhm
 and 1 pF.
 
+The CML buffer is an NMOS pair with 110 Ohm rppd degeneration into 600 Ohm rppd loads,
+and its tail is a copy of the core. The next repeater's input puts about 175 fF on each
+output, a pole near 1.8 GHz, and at fast process, 1.08 V, -40 C the core gives the tail
+only 0.66 mA. The degeneration is light (gm R near 0.5) so that the buffer loses no
+gain there (0.0 dB at 1.25 GHz and code 4, against 0.9 dB at 105 C).
+
 | Stage device | Size | Why |
 |---|---|---|
 | pair | 40/0.13 um | gm/ID 12.6 at 0.42 mA a side |
@@ -154,8 +163,9 @@ around it per side: each pair is a transconductor (I_tail/2) tanh(gm v_in / I_ta
 its gate capacitance and its gate-drain capacitance to X, each X holds the inductor, the
 rest of its capacitance and conductance, Rsh and the cross pair as a tanh negative
 conductance, the inputs keep Cc and Rb, the CML is a degenerated tanh pair into its
-rppd loads (its load pole), and the next repeater's first stage is a third model stage
-behind the 50 fF route. Every value is a .param that the model bench sets.
+rppd loads (its load pole), and the next repeater's two stages follow the 50 fF route as model stages with their wells and wire
+on X. The next repeater's CML is left out. Every value is a .param that the model bench
+sets.
 
 The inductor's values follow Ou and Ferreira's equations 1 and 2 with M2's bulk on its
 source, so gmbs2 has no voltage to act on. We keep two terms that their small-signal
@@ -170,7 +180,7 @@ well):
 The model bench (model/bench.tcl, row model_agreement) runs the rig at each corner and
 at codes 0, 8 and 15, and reads the operating point from net voltages only, because
 extraction renumbers the devices. A side deck rebuilds lone copies of every device of
-both stages, the load stage and the CML at those voltages, from the very lines of the
+both stages, the two load stages and the CML at those voltages, from the very lines of the
 netlist that signoff simulates. M2's copy keeps its bulk on its source, as drawn.
 The roles come from the nets too. Each I2 sink sits behind its cascode, so only the
 cascode's drain is counted at G and the sink's drain stays at csp or csn. C_G goes to vdd,
@@ -199,32 +209,33 @@ went into the model. tests/model.test holds the calculation to a case worked by 
 The planted fault tests/faults/m2_bulk_vdd.patch ties M2's bulk to vdd in the drawn stage
 and its schematic. The side deck does not follow it, so the row fails.
 
-Figures from `signoff sim signoff/kobclk.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`
-on 910b57c (model bench at each corner, the model against the extracted stage):
+Figures from the model bench in the run on 1ab674f named under Results (at each corner,
+the model against the extracted stage):
 
 | Corner | Code | Peak, model (GHz) | Peak, repeater (GHz) | Error | C_X, model (fF) | Im(Y_X)/omega, model (fF) | Im(Y_X)/omega, repeater (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.400 | 0.406 | -1.3 % | 234.6 | 277.0 | 272.1 |
-| tt | 8 | 1.253 | 1.267 | -1.1 % | 237.8 | 274.5 | 268.0 |
-| tt | 15 | 1.645 | 1.665 | -1.2 % | 239.4 | 272.1 | 265.2 |
-| ss_hot | 0 | 0.347 | 0.352 | -1.3 % | 236.5 | 278.9 | 273.9 |
-| ss_hot | 8 | 1.090 | 1.103 | -1.1 % | 239.3 | 277.5 | 270.6 |
-| ss_hot | 15 | 1.441 | 1.458 | -1.2 % | 240.8 | 275.3 | 267.6 |
-| ss_cold | 0 | 0.311 | 0.315 | -1.3 % | 234.5 | 275.1 | 270.4 |
-| ss_cold | 8 | 0.980 | 0.991 | -1.1 % | 237.7 | 274.7 | 268.2 |
-| ss_cold | 15 | 1.291 | 1.306 | -1.1 % | 239.2 | 272.0 | 264.9 |
-| ff_cold | 0 | 0.465 | 0.471 | -1.3 % | 233.3 | 274.8 | 269.7 |
-| ff_cold | 8 | 1.443 | 1.460 | -1.2 % | 237.2 | 271.8 | 265.3 |
-| ff_cold | 15 | 1.882 | 1.905 | -1.2 % | 239.0 | 269.2 | 262.5 |
+| tt | 0 | 0.608 | 0.615 | -1.1 % | 270.1 | 311.0 | 304.8 |
+| tt | 8 | 1.330 | 1.344 | -1.1 % | 273.5 | 308.8 | 301.9 |
+| tt | 15 | 1.698 | 1.717 | -1.1 % | 275.3 | 307.0 | 299.2 |
+| ss_hot | 0 | 0.570 | 0.575 | -0.9 % | 272.2 | 314.4 | 308.1 |
+| ss_hot | 8 | 1.239 | 1.249 | -0.8 % | 275.3 | 312.3 | 305.1 |
+| ss_hot | 15 | 1.580 | 1.592 | -0.8 % | 276.9 | 310.7 | 302.2 |
+| ss_cold | 0 | 0.557 | 0.563 | -1.0 % | 271.0 | 313.4 | 307.2 |
+| ss_cold | 8 | 1.230 | 1.242 | -1.0 % | 274.8 | 309.8 | 302.4 |
+| ss_cold | 15 | 1.570 | 1.586 | -1.0 % | 276.5 | 306.8 | 299.7 |
+| ff_cold | 0 | 0.653 | 0.661 | -1.2 % | 268.6 | 307.6 | 301.5 |
+| ff_cold | 8 | 1.433 | 1.451 | -1.2 % | 272.7 | 305.3 | 298.1 |
+| ff_cold | 15 | 1.831 | 1.855 | -1.3 % | 274.7 | 303.1 | 296.1 |
 
 The model's C_X is the sum of its values, with stage 2's input taken as its gate
-capacitance in series with Cc. The fitted Im(Y_X)/omega of either chain sits 20 to 45 fF
+capacitance in series with Cc. The fitted Im(Y_X)/omega of either chain sits 21 to 42 fF
 above it, mostly because stage 2's gate-drain capacitance shows through Cc multiplied by
-that stage's gain, and the model's chain carries that as the repeater does. The model reads every peak 1.1 to 1.3 % low. The repeater's inductor also
-has a series loss from G's own conductance, which a parallel L, R and C can't carry (design
-notes, "The model's peaks 2 to 3 % low"). With the fault the error grows to 61 to 78 % (the
-same command on a copy with the patch applied). The bench took 7.5 s at tt in `signoff sim signoff/kobclk.toml model --corner tt`
-on one core.
+that stage's gain, and the model's chain carries that as the repeater does. The model
+reads every peak 0.8 to 1.3 % low. The repeater's inductor also has a series loss from
+G's own conductance, which a parallel L, R and C can't carry (design notes, "The model's
+peaks 2 to 3 % low"). With the fault the error grows to 37 to 46 % (the planted fault's
+runs in the same sign-off). `signoff sim signoff/kobclk.toml model --corner tt` took
+21.6 s on one core, start to end, on the same circuit.
 
 `make tuning-table` (outside CI, about 2 minutes on 8 cores) runs model/tuning.tcl through
 signoff sim with signoff/kobclk_tuning.toml at tt, ss_hot and ff_cold (the processes tt,
