@@ -79,7 +79,10 @@ Operating conditions
      -
      - 10 uA
      -
-   * - Input clock, differential
+   * - Input clock, differential: a clock with 50 ps edges (0 to 100 %) through 100 Ohm.
+       A 100 mVpp sine carries less fundamental and gives 319 mVpp out at typical and
+       323 mVpp at fast process, 1.08 V, -40 C, close to the 300 mVpp of the swing row (the
+       swing bench with a sine source, ``signoff sim`` on 7390590).
      - 100 mVpp
      -
      - 300 mVpp
@@ -95,129 +98,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures of this section are those of the first revision and have not been run
-again on the second. Every figure below is from transistors, with the two tuned stages
-extracted from the drawn layout and the other blocks as schematics; the model's error against them is the
-one row that compares the two. They come, but for that row, from the CI run of
-``signoff run signoff/kobclk.toml`` on revision 81ec0bc (2026-12-24), at the corners tt
-(1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
--40 C); the columns give the least and greatest value over those corners and the value
-at tt. Rows marked fast and hot were run at ff, 105 C, 1.08 and 1.32 V. The best code is
-the one of highest gain at 1.25 GHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Minimum
-     - Typical
-     - Maximum
-     - Limit
-   * - Lowest peak-gain frequency over the 16 codes
-     - 0.405 GHz (ss_cold)
-     - 0.560 GHz
-     - 0.700 GHz (ff_cold)
-     - at most 1 GHz
-   * - Highest peak-gain frequency over the 16 codes
-     - 1.558 GHz (ss_cold)
-     - 1.963 GHz
-     - 2.380 GHz (ff_cold)
-     - at least 1.5 GHz
-   * - Gain at 1.25 GHz, best code
-     - 12.73 dB (ss_cold)
-     - 13.85 dB
-     - 14.27 dB (ff_cold)
-     - at least 12 dB
-   * - Gain at 1.25 GHz over gain at 3.75 GHz
-     - 19.0 dB (ff_cold)
-     - 19.7 dB
-     - 23.3 dB (ss_cold)
-     - at least 10 dB
-   * - Best code's peak from 1.25 GHz
-     - 3.1 % (tt)
-     - 3.1 %
-     - 9.0 % (ss_hot); 15.3 % fast and hot at 1.32 V, not met
-     - at most 10 %
-   * - Best code
-     - 2 (ff_cold); 1 fast and hot at 1.32 V, not met
-     - 4
-     - 7 (ss_cold)
-     - 2 to 13
-   * - Output swing over 100 cycles, 100 mVpp input
-     - 333 mVpp (ss_cold)
-     - 454 mVpp
-     - 456 mVpp (ff_cold)
-     - at least 300 mVpp
-   * - Missed output cycles, 100 mVpp input
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Duty cycle of the worst cycle, 300 mVpp input, 30 mismatch samples at tt
-     - 49.25 %
-     -
-     - 50.49 %
-     - 47 to 53 %
-   * - Output noise density at 1.25 GHz relative to the carrier (estimate from .noise)
-     - -134.3 dBc/Hz (ff_cold)
-     - -133.6 dBc/Hz
-     - -132.3 dBc/Hz (ss_cold)
-     - at most -132 dBc/Hz
-   * - Ringing 10 ns after a 20 mV differential step, worst code
-     - 0.06 mV (ff_cold)
-     - 0.19 mV
-     - 0.34 mV (ss_cold)
-     - at most 1 mV
-   * - Ringing 10 ns after a 50 mV common-mode step, worst code
-     - 0.06 mV (ff_cold)
-     - 0.08 mV
-     - 0.15 mV (ss_hot)
-     - at most 1 mV
-   * - Start-up after a 50 ns supply ramp, best code
-     - 36.6 ns (ff_cold)
-     - 47.0 ns
-     - 117.4 ns (ss_cold)
-     - at most 200 ns
-   * - Start-up, edges within 2 ps, codes 0 and 15
-     - 69.4 ns (fast and hot)
-     - 107.0 ns
-     - 181.5 ns (ss_cold)
-     - at most 200 ns
-   * - Supply current at code 8
-     -
-     - 3.34 mA
-     -
-     - at most 3.6 mA
-   * - Smallest saturation margin in the stack
-     - 53.8 mV (ss_hot)
-     - 83.0 mV
-     - 93.2 mV (ff_cold)
-     - at least 50 mV
-   * - Smallest saturation margin, 30 mismatch samples at ss_cold
-     - 52.2 mV
-     -
-     -
-     - at least 50 mV
-   * - Smallest saturation margin, 30 mismatch samples, fast and hot at 1.08 V
-     - 22.1 mV, not met
-     -
-     -
-     - at least 50 mV
-   * - Largest peak-frequency error of the Verilog-A model against the transistors, codes
-       0, 8 and 15 (run named under Tuning table)
-     - 2.31 % (ss_cold)
-     - 2.58 %
-     - 3.04 % (ss_hot)
-     - at most 5 %
-   * - Smallest rise of the peak from one code to the next, 30 samples at tt
-     - 2.51 %
-     -
-     -
-     - above 0.1 %
-
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the output
-noise density comes from a small-signal .noise run at the best code and is referred to
-the carrier's fundamental from a transient run.
+The first revision's table of electrical characteristics is withdrawn until it is
+generated again from a run of the circuit as it stands, and the results table of the
+README gives every row's figures now. The noise figure there is an estimate. ngspice has
+no periodic noise analysis, so the output noise density comes from a small-signal .noise
+run at the best code and is referred to the carrier's fundamental from a transient run.
 
 Supply rejection
 ----------------
@@ -275,32 +160,9 @@ shift (design notes, Knock-outs of the ripple path).
 Tuning table
 ------------
 
-The tuning table over supply and temperature comes from the Verilog-A model
-(model/kobclk_ai.va), one active inductor as its parallel L, R and C after Ou and
-Ferreira, Design considerations of CMOS active inductor for low power applications,
-Section 2.1, with M2's gds and the coupling from X to G kept, and its current limited as
-a tanh. model/kobclk_model.spice puts it in a chain of tanh transconductors, the CML
-buffer and the next repeater's two stages. The model's values are taken at each code
-from the repeater's operating point by net voltages and from lone copies of its devices
-at those voltages, so the table follows the drawn stage.
-
-At codes 0, 8 and 15 the model's peak is within 3.04 % of the transistors' at every
-corner (row model_agreement, at most 5 %: 2.58 % at tt, 3.04 % at ss_hot, 2.31 % at
-ss_cold, 2.35 % at ff_cold, from ``signoff sim signoff/kobclk.toml model --corner
-tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 on the tree that added the model, extracted
-stage). The model reads every peak 2 to 3 % low and its gain at 1.25 GHz up to 1.4 dB
-high at the upper codes, so its best code can lie one above the transistors' (the table
-prints both where the transistors ran). The best code of the electrical characteristics
-above is the transistors'.
-
-These figures and the table below are the first revision's. On the circuit as it stands
-the row reads 0.89 to 1.27 % (``signoff run signoff/kobclk.toml`` on 1ab674f, extracted
-stage), and the table has not been generated again.
-
-The table below is the generated file doc/tuning_table.rst, written by ``make
-tuning-table``; it names its own run.
-
-.. include:: tuning_table.rst
+The first revision's tuning table is withdrawn until ``make tuning-table`` generates it
+again from the circuit as it stands, so a static code should be taken from the
+transistor benches, whose best codes the results table of the README sums up (code_room).
 
 Plots
 -----

@@ -26,9 +26,9 @@ next repeater at the same code, on its own supply and 10 uA, plus 50 fF a side. 
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold
 (1.32 V, -40 C); the fast-hot rows run at ff, 105 C, and the other rows with a point in
 the Worst at column at the point named. CI's run of each revision is the figure of
-record, and what is not met stands in signoff/pending with its attempts. The datasheet,
-doc/datasheet.rst, gives the supply rejection against the inverter repeater; its other
-tables are still those of the first revision.
+record, and what is not met stands in signoff/pending with its attempts. The 100 mVpp
+rows are run with a clock of 50 ps edges through 100 Ohm. The datasheet,
+doc/datasheet.rst, gives the supply rejection against the inverter repeater.
 
 | Row | Limit | tt | Worst | Worst at | View |
 |---|---|---|---|---|---|
@@ -237,13 +237,16 @@ peaks 2 to 3 % low"). With the fault the error grows to 37 to 46 % (the planted 
 runs in the same sign-off). `signoff sim signoff/kobclk.toml model --corner tt` took
 21.6 s on one core, start to end, on the same circuit.
 
-`make tuning-table` (outside CI, about 2 minutes on 8 cores) runs model/tuning.tcl through
+`make tuning-table` (outside CI, about 2 minutes on 8 cores with the first revision's
+lighter load, not run since) runs model/tuning.tcl through
 signoff sim with signoff/kobclk_tuning.toml at tt, ss_hot and ff_cold (the processes tt,
 ss and ff with their passives), each at 1.08, 1.2 and 1.32 V by
 -40, 27 and 105 C, and sweeps all 16 codes with the model; at 1.2 V, 27 C it sweeps the
 transistor chain too. model/tuning_table.tcl writes doc/tuning_table.rst, a generated file
 that names its command, date and revision: peak frequency and gain at 1.25 GHz for every
 code and point, the best code, the model against the transistors and the measured times.
+The first revision's table was withdrawn, so the file is not in the tree until the target
+runs again on the circuit as it stands.
 
 ## Use
 
@@ -277,8 +280,7 @@ Draw the datasheet's plots into doc/plots from runs of their own (gnuplot-nox):
     make plots
 
 Write the tuning table, doc/tuning_table.rst, from the model over every code at each
-process corner, supply and temperature of the grid (outside CI, about 2 minutes on 8
-cores):
+process corner, supply and temperature of the grid (outside CI):
 
     make tuning-table
 
@@ -306,4 +308,4 @@ runs):
 | tests | tcltest cases of the scripts, the runsets, the model's calculation and the tuning table's writer, and the planted faults |
 | signoff | sign-off configurations (kobclk.toml with the locked rows, kobclk_crossings.toml with the crossing rows, kobclk_stage.toml for the drawn stage, kobclk_benches.toml with the cells and benches that the first two share, kobclk_tuning.toml for make tuning-table only), the locked limits and the pending list |
 | tools | the table script of make typical and make plots |
-| doc | datasheet, the generated tuning table, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
+| doc | datasheet, plan reviews, design notes, crossing runs, the layout picture, and the plots with their generator (doc/plots) |
