@@ -79,8 +79,8 @@ body=vss
 text_size_3=0}
 N -200 -280 -200 -300 {lab=vdd}
 C {lab_pin.sym} -200 -300 0 0 {name=l_rln_vdd lab=vdd}
-T {600 Ohm, 1.8 GHz
-into 175 fF of the
+T {600 Ohm, 1.9 GHz
+into 170 fF of the
 next repeater} -185 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -250 2 0 {name=RLP
 model=rppd
@@ -92,8 +92,8 @@ body=vss
 text_size_3=0}
 N 200 -280 200 -300 {lab=vdd}
 C {lab_pin.sym} 200 -300 0 1 {name=l_rlp_vdd lab=vdd}
-T {600 Ohm, 1.8 GHz
-into 175 fF of the
+T {600 Ohm, 1.9 GHz
+into 170 fF of the
 next repeater} 85 -205 0 0 0.2 0.2 {}
 
 N -200 -220 -200 -190 {lab=outn}

@@ -82,7 +82,7 @@ Operating conditions
    * - Input clock, differential: a clock with 50 ps edges (0 to 100 %) through 100 Ohm.
        A 100 mVpp sine carries less fundamental and gives 319 mVpp out at typical and
        323 mVpp at fast process, 1.08 V, -40 C, close to the 300 mVpp of the swing row (the
-       swing bench with a sine source, ``signoff sim`` on 7390590).
+       swing bench with a sine source, ``signoff sim`` on 7390590, stages extracted).
      - 100 mVpp
      -
      - 300 mVpp

@@ -850,6 +850,10 @@ Smaller failures of the second revision
 The next repeater as load
 -------------------------
 
+Figures in this note come from ``signoff sim`` and ``signoff run`` with the stage
+extracted, on the trees from 7b9277c to 1ab674f and on copies of them that differ only
+in the CML or the rig's load.
+
 The rig first loaded the repeater with a lone kobclk_stage whose outputs were open and
 which lacked the M2 well junctions of the top. On the chip the CML drives a whole next
 repeater, whose first stage carries stage 2's input, its wells and wire on X, and the
@@ -865,7 +869,8 @@ Each tuned stage gives about 0.5 dB less at 1.08 V than at 1.32 V there. M1 keep
 which takes its gm/gds from 14.7 to 12.4 (code 4, read on the schematic stage, where
 device probes work). Both come out of the M1 and M2 budget that headroom_fast_hot
 already lacks, so the stage was left as drawn. The CML was the other part. Its output
-sees 175 fF a side with the next repeater, a pole near 1.8 GHz with its 490 Ohm, and at
+sees about 170 fF a side with the next repeater, a pole near 1.9 GHz at tt with its
+485 Ohm, and at
 -40 C its tail follows the core down to 0.66 mA, so it gave -0.84 dB at 1.25 GHz against
 -0.06 dB at 105 C (code 4).
 

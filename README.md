@@ -68,8 +68,8 @@ doc/datasheet.rst, gives the supply rejection against the inverter repeater.
 
 The noise figure is an estimate from a small-signal .noise analysis at the best code,
 referred to the carrier of a transient run, because ngspice has no periodic noise
-analysis. The drawn stage alone (signoff/kobclk_stage.toml) passes DRC and LVS, and its
-peak gain at mid-code I2 is 7.4 to 8.5 dB extracted. The tuning bench also prints the best
+analysis. The drawn stage alone (signoff/kobclk_stage.toml, in the same run) passes DRC
+and LVS, and its peak gain at mid-code I2 is 7.4 to 8.5 dB extracted. The tuning bench also prints the best
 code's peak change over the supply (fpeak_supply_pct_v, 13 to 18 %/V at the four corners
 against the plan's budget of 6 %/V).
 
@@ -123,10 +123,12 @@ at tt, into a cascoded diode, and vbn2 reaches the sinks and cross tails through
 and 1 pF.
 
 The CML buffer is an NMOS pair with 110 Ohm rppd degeneration into 600 Ohm rppd loads,
-and its tail is a copy of the core. The next repeater's input puts about 175 fF on each
-output, a pole near 1.8 GHz, and at fast process, 1.08 V, -40 C the core gives the tail
-only 0.66 mA. The degeneration is light (gm R near 0.5) so that the buffer loses no
-gain there (0.0 dB at 1.25 GHz and code 4, against 0.9 dB at 105 C).
+and its tail is a copy of the core. The next repeater's input puts about 170 fF on each
+output, a pole near 1.9 GHz at tt, and at fast process, 1.08 V, -40 C the core gives the
+tail only 0.67 mA. The degeneration is light (gm R near 0.5) so that the buffer loses no
+gain there (0.0 dB at 1.25 GHz and code 4, against 0.9 dB at 105 C). These figures come
+from one-off AC and operating-point decks run with `signoff sim` on 3ebf3a4 (stages
+extracted, CML schematic), which are not kept in the tree.
 
 | Stage device | Size | Why |
 |---|---|---|
